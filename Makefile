@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 # benches call python3 for their post scripts, so the venv goes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: main setup rtl logic sparams noise function testmode pytest signoff test
+.PHONY: main setup rtl schematic logic sparams noise function testmode pytest signoff test
 
 main: sparams noise
 
@@ -25,6 +25,12 @@ $(BUILD)/sim/lna60_seq.vvp: rtl/lna60_seq.sv
 	mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $<
 
+# core schematic with estimated wire loads, for the schematic benches
+schematic: $(BUILD)/schematic/lna60_core.spice
+
+$(BUILD)/schematic/lna60_core.spice: benches/wired_schematic.py ip/wire_loads.spice $(wildcard ip/*.spice)
+	python3 benches/wired_schematic.py $@
+
 logic:
 	BUILD=$(BUILD) bash benches/logic.sh
 
@@ -42,14 +48,14 @@ noise: setup
 function: setup
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-testmode: setup rtl
+testmode: setup rtl schematic
 	signoff sim $(CONFIG) selftest --corner $(CORNER) --samples 0
 
 # the whole check, as CI runs it
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl schematic
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 

@@ -1,5 +1,6 @@
 * function: lna60 powered up from a supply ramp, amplifying a -40 dBm 60 GHz tone
-.include ip/lna60.spice
+.include ip/lna60_core.spice
+.include ip/lna60_network.spice
 
 .param tramp=10n trelease=50n ttone=1u tstop={ttone+2n} tsettle={ttone+1n}
 .param tmeas={tstop-1n}
@@ -30,15 +31,16 @@ vtone emf 0 dc 0 sin(0 6.3246m 60g {ttone})
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut vdd vss rfin rfout irefpin pd test_en sel0 sel1 sel2 sel_hi cmp lna60
+xcore vdd vss irefpin pd test_en sel0 sel1 sel2 sel_hi cmp in fb x y xs s o lna60_core
+xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
-.save v(emf) v(rfout) v(supply) i(vsupply) v(xdut.x) v(xdut.y) v(vce3)
-.save @q.xdut.xcore.xmain.xq1.qnpn13g2[ic] @q.xdut.xcore.xaux.xq2.qnpn13g2[ic] @q.xdut.xcore.xsum.xq3.qnpn13g2[ic]
+.save v(emf) v(rfout) v(supply) i(vsupply) v(x) v(y) v(vce3)
+.save @q.xcore.xmain.xq1.qnpn13g2[ic] @q.xcore.xaux.xq2.qnpn13g2[ic] @q.xcore.xsum.xq3.qnpn13g2[ic]
 
 .tran 1p {tstop} {tsettle} 20p
 
 * largest collector-emitter voltage, signal included
-bvce3 vce3 0 v=v(xdut.o)-v(xdut.s)
+bvce3 vce3 0 v=v(o)-v(s)
 
 .control
 run
@@ -49,9 +51,9 @@ let tbegin = time[0]
 * DC power and stage currents over the last nanosecond
 meas tran isupply avg i(vsupply) from=$&tfrom to=$&tend
 meas tran vsource avg v(supply) from=$&tfrom to=$&tend
-meas tran iq1 avg @q.xdut.xcore.xmain.xq1.qnpn13g2[ic] from=$&tfrom to=$&tend
-meas tran iq2 avg @q.xdut.xcore.xaux.xq2.qnpn13g2[ic] from=$&tfrom to=$&tend
-meas tran iq3 avg @q.xdut.xcore.xsum.xq3.qnpn13g2[ic] from=$&tfrom to=$&tend
+meas tran iq1 avg @q.xcore.xmain.xq1.qnpn13g2[ic] from=$&tfrom to=$&tend
+meas tran iq2 avg @q.xcore.xaux.xq2.qnpn13g2[ic] from=$&tfrom to=$&tend
+meas tran iq3 avg @q.xcore.xsum.xq3.qnpn13g2[ic] from=$&tfrom to=$&tend
 let pdc_mw = -isupply*vsource*1000
 let ic_q1_ma = iq1*1000
 let ic_q2_ma = iq2*1000
@@ -59,8 +61,8 @@ let ic_q3_ma = iq3*1000
 
 * collectors over the whole saved window
 let vce = vector(3)
-let vce[0] = vecmax(v(xdut.x))
-let vce[1] = vecmax(v(xdut.y))
+let vce[0] = vecmax(v(x))
+let vce[1] = vecmax(v(y))
 let vce[2] = vecmax(v(vce3))
 let vce_max_v = vecmax(vce)
 print pdc_mw ic_q1_ma ic_q2_ma ic_q3_ma vce_max_v

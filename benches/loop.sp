@@ -1,7 +1,6 @@
 * loop: the main stage's A, b and loop gain A b, and the input node's capacitance, at 60 GHz
 .include ip/lna60_core.spice
-.include ip/tline.spice
-.include ip/coil.spice
+.include ip/lna60_network.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -20,22 +19,10 @@ rload rfout 0 50
 iinject 0 x dc 0 ac 0
 iprobe 0 in dc 0 ac 0
 
-* the top, copied from lna60 so that x can be driven; the two must stay equal
+* the core and its network, with the input match opened by vmatch
 xcore vdd vss iref pd test_en sel0 sel1 sel2 sel_hi cmp in fb x y xs s o lna60_core
-xlin rfin vss coil l=100p
-xcin rfin match cap_cmim w=12.1u l=12.1u
+xnetwork vdd vss rfin rfout match fb x y xs s o lna60_network
 vmatch match in dc 0
-xfeedback x fb vss tline z0=88 deg=64
-xlxs x xs coil l=75p
-xlx x vdd coil l=400p
-xly y vdd coil l=375p
-xlo o vdd coil l=140p
-xls s vss coil l=400p
-xcout o rfout cap_cmim w=4.5u l=4.5u
-xlout rfout vss coil l=400p
-xwrfin rfin vss cparasitic c=3f
-xwrfout rfout vss cparasitic c=3f
-xwxs xs vss cparasitic c=3f
 
 .control
 * A from the source, v(x) = -A v(in)

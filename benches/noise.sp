@@ -1,5 +1,6 @@
 * noise: lna60 noise at 60 GHz from a 50 ohm source at 290 K
-.include ip/lna60.spice
+.include ip/lna60_core.spice
+.include ip/lna60_network.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -24,13 +25,14 @@ rsource emf rfin 50 temp=-10.15
 * The load's own noise is no part of the amplifier's noise figure.
 rload rfout 0 50 noisy=0
 
-xdut vdd vss rfin rfout irefpin pd test_en sel0 sel1 sel2 sel_hi cmp lna60
+xcore vdd vss irefpin pd test_en sel0 sel1 sel2 sel_hi cmp in fb x y xs s o lna60_core
+xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
 .control
 op
-let ic_q1_ma = @q.xdut.xcore.xmain.xq1.qnpn13g2[ic]*1000
-let ic_q2_ma = @q.xdut.xcore.xaux.xq2.qnpn13g2[ic]*1000
-let ic_q3_ma = @q.xdut.xcore.xsum.xq3.qnpn13g2[ic]*1000
+let ic_q1_ma = @q.xcore.xmain.xq1.qnpn13g2[ic]*1000
+let ic_q2_ma = @q.xcore.xaux.xq2.qnpn13g2[ic]*1000
+let ic_q3_ma = @q.xcore.xsum.xq3.qnpn13g2[ic]*1000
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
 noise v(rfout) vsignal lin 1 60g 60g 1
@@ -38,9 +40,9 @@ setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 
 * share of output noise power from Q1, and NF from inoise for a cross-check
-let q1_share = (onoise_q.xdut.xcore.xmain.xq1.qnpn13g2/onoise_spectrum)^2
-let q2_share = (onoise_q.xdut.xcore.xaux.xq2.qnpn13g2/onoise_spectrum)^2
-let q3_share = (onoise_q.xdut.xcore.xsum.xq3.qnpn13g2/onoise_spectrum)^2
+let q1_share = (onoise_q.xcore.xmain.xq1.qnpn13g2/onoise_spectrum)^2
+let q2_share = (onoise_q.xcore.xaux.xq2.qnpn13g2/onoise_spectrum)^2
+let q3_share = (onoise_q.xcore.xsum.xq3.qnpn13g2/onoise_spectrum)^2
 let nf_check_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 print q1_share q2_share q3_share nf_check_db
 .endc

@@ -1,5 +1,6 @@
 * selftest: the sequencer's verdicts on the core's bias, nominal and +/-35% at each stage
-.include ip/lna60.spice
+.include build/schematic/lna60_core.spice
+.include ip/lna60_network.spice
 .include sg13g2_stdcell.spice
 
 .param period=100n tfirst=1u wake=0
@@ -50,20 +51,19 @@ xbsel0 sel0 sel0_d vdd vss sg13g2_buf_1
 xbsel1 sel1 sel1_d vdd vss sg13g2_buf_1
 xbsel2 sel2 sel2_d vdd vss sg13g2_buf_1
 
-* core blocks, as in lna60_core
+* core blocks, schematic with estimated wire loads
+* The deck reaches the sense nodes and the leg outputs, so it holds the core's five
+* instances itself. tests/test_copies.py fails when they differ from lna60_core.
 xmain in fb x ref1 vss main_stage
 xaux in y ref2 vss aux_stage
 xsum xs y s o ref3 vss sum_stage
 xbias vdd vss iref pd test_en ref1 ref2 ref3 tst1 tst2 tst3 icmp bias
 xwindow vdd vss test_en sel0 sel1 sel2 sel_hi tst1 tst2 tst3 icmp cmp window_comparator
 
-* DC paths of the RF network, as in lna60
-xlx x vdd coil l=400p
-xly y vdd coil l=375p
-xlo o vdd coil l=140p
-xls s vss coil l=400p
-xlxs x xs coil l=75p
-xfeedback x fb vss tline z0=88 deg=64
+* lines, coils and matches
+xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
+rsource rfin 0 50
+rload rfout 0 50
 
 * fault currents at the leg outputs, one case in each test
 * The sources follow test_en, so a sink never pulls an unbiased sense diode below ground.

@@ -1,5 +1,6 @@
 * sparams: lna60 S-parameters from 1 to 120 GHz between 50 ohm ports
-.include ip/lna60.spice
+.include ip/lna60_core.spice
+.include ip/lna60_network.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -19,15 +20,16 @@ rselhi sel_hi 0 2k
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut vdd vss rfin rfout irefpin pd test_en sel0 sel1 sel2 sel_hi cmp lna60
+xcore vdd vss irefpin pd test_en sel0 sel1 sel2 sel_hi cmp in fb x y xs s o lna60_core
+xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
 .csparam Rbase=50
 
 .control
 op
-let ic_q1_ma = @q.xdut.xcore.xmain.xq1.qnpn13g2[ic]*1000
-let ic_q2_ma = @q.xdut.xcore.xaux.xq2.qnpn13g2[ic]*1000
-let ic_q3_ma = @q.xdut.xcore.xsum.xq3.qnpn13g2[ic]*1000
+let ic_q1_ma = @q.xcore.xmain.xq1.qnpn13g2[ic]*1000
+let ic_q2_ma = @q.xcore.xaux.xq2.qnpn13g2[ic]*1000
+let ic_q3_ma = @q.xcore.xsum.xq3.qnpn13g2[ic]*1000
 print ic_q1_ma ic_q2_ma ic_q3_ma
 sp lin 120 1g 120g
 wrs2p lna60.s2p

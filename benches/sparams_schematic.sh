@@ -1,26 +1,29 @@
 #!/bin/bash
-# S-parameters of the core's schematic: the sparams deck run on signoff's netlist
+# S-parameters of the core's schematic with estimated wire loads: the sparams deck, assembled here
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 deck_source=$root/benches/sparams.sp
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${PDK_ROOT:?}"
 cd "$SIGNOFF_DIR"
 rm -f lna60.s2p
 
 # Deck assembly
-# signoff's netlist comes first, because ngspice keeps the first definition
-# of a subcircuit, so the deck's own .include of the top only adds the levels
-# above the listed cells. Relative includes are made absolute from the
-# project's root, and the kit's standard cells are left to the header.
+# The core comes from its schematic with the estimated wire loads, built by
+# benches/wired_schematic.py, in place of the extracted netlist, so the rows
+# of this bench stay on the schematic. Relative includes are made absolute
+# from the project's root, and the kit's standard cells come from the kit.
+wired=$SIGNOFF_DIR/lna60_core_wired.spice
+python3 "$root/benches/wired_schematic.py" "$wired"
 {
   echo "* sparams_schematic: the sparams deck on the core's schematic"
   echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+  echo ".include $wired"
   tail -n +2 "$deck_source" \
     | sed -e "s|\$ROOT\b|$root|g; s|\${ROOT}|$root|g" \
     | awk -v root="$root" '
-        tolower($1) ~ /^\.inc/ && $2 ~ /sg13g2_stdcell\.spice/ { next }
+        tolower($1) ~ /^\.inc/ && $2 ~ /sg13g2_stdcell\.spice|lna60_core\.spice/ { next }
         tolower($1) ~ /^\.inc/ {
           path = $2
           gsub(/["'\'']/, "", path)

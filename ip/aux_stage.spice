@@ -11,8 +11,4 @@ xfeed ref base vss rppd w=0.5u l=7.6u     ; 4 kohm
 * one-emitter reference
 xqref ref bref vss vss npn13G2 Nx=1     ; RF device's current density
 xrref ref bref vss rppd w=0.5u l=47u     ; 24 kohm, six times the feed
-
-* wire loads
-xwbase base vss cparasitic c=3f
-xwy y vss cparasitic c=5f
 .ends aux_stage

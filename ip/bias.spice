@@ -58,18 +58,4 @@ xclamp1 tst1 testb vss vss sg13_lv_nmos w=1u l=0.13u     ; minimum, off in test 
 xclamp2 tst2 testb vss vss sg13_lv_nmos w=1u l=0.13u     ; minimum
 xclamp3 tst3 testb vss vss sg13_lv_nmos w=1u l=0.13u     ; minimum
 xclampc icmp testb vss vss sg13_lv_nmos w=1u l=0.13u     ; minimum
-
-* wire loads
-xwiref iref vss cparasitic c=10f
-xwg1 gate1 vss cparasitic c=10f
-xwg2 gate2 vss cparasitic c=10f
-xwg3 gate3 vss cparasitic c=10f
-xwgc gatec vss cparasitic c=10f
-xwr1 ref1 vss cparasitic c=5f
-xwr2 ref2 vss cparasitic c=5f
-xwr3 ref3 vss cparasitic c=5f
-xwt1 tst1 vss cparasitic c=20f
-xwt2 tst2 vss cparasitic c=20f
-xwt3 tst3 vss cparasitic c=20f
-xwc icmp vss cparasitic c=20f
 .ends bias

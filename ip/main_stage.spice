@@ -11,9 +11,4 @@ xrref ref bref vss rppd w=0.5u l=78.5u     ; 40 kohm, ten times the feed
 
 * feedback DC block
 xcf in fb cap_cmim w=12u l=12u     ; 216 fF, under 13 ohm at 60 GHz
-
-* wire loads
-xwin in vss cparasitic c=6f
-xwx x vss cparasitic c=6f
-xwfb fb vss cparasitic c=3f
 .ends main_stage

@@ -14,9 +14,4 @@ xbypass base vss cap_cmim w=26u l=26u     ; 1 pF, base grounded at 60 GHz
 xqref ref bref eref vss npn13G2 Nx=1     ; RF device's current density
 xrref ref bref vss rppd w=0.5u l=15.48u     ; 8 kohm, eight times the feed
 xrem eref vss vss rppd w=10u l=2.83u     ; 80 ohm, eight times the 400 pH emitter coil's 10 ohm
-
-* wire loads
-xws s vss cparasitic c=5f
-xwo o vss cparasitic c=5f
-xwbase base vss cparasitic c=3f
 .ends sum_stage

@@ -74,12 +74,4 @@ xidle second test_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; holds cmp low outsi
 xclampplus plus test_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; minimum, only leakage in test mode
 xclampfirst first test_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; minimum, keeps the second stage off
 xout cmp second vdd vss sg13g2_inv_1     ; drives the sequencer input
-
-* wire loads
-xws1 sense1 vss cparasitic c=10f
-xws2 sense2 vss cparasitic c=10f
-xws3 sense3 vss cparasitic c=10f
-xwlo edge_lo vss cparasitic c=10f
-xwhi edge_hi vss cparasitic c=10f
-xwicmp icmp vss cparasitic c=10f
 .ends window_comparator
