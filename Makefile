@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 # benches call python3 for their post scripts, so the venv goes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: main setup rtl schematic logic sparams noise function testmode pytest signoff test
+.PHONY: main setup rtl schematic logic sparams noise function testmode pytest signoff test layout layout-plot lvs pex
 
 main: sparams noise
 
@@ -31,6 +31,23 @@ schematic: $(BUILD)/schematic/lna60_core.spice
 $(BUILD)/schematic/lna60_core.spice: benches/wired_schematic.py ip/wire_loads.spice $(wildcard ip/*.spice)
 	python3 benches/wired_schematic.py $@
 
+# drawn core, from the kit's PCells
+layout: $(BUILD)/gds/lna60_core.gds
+
+$(BUILD)/gds/lna60_core.gds: layout/lna60_core.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/lna60_core.py
+
+# picture of the drawn core for the docs, committed
+layout-plot: layout
+	klayout -zz -rd gds=$(BUILD)/gds/lna60_core.gds -rd png=doc/layout.png -r layout/snapshot.py
+
+lvs: layout
+	signoff run signoff/lna60_core.toml --only lvs
+
+pex: layout
+	signoff run signoff/lna60_core.toml --only pex
+
 logic:
 	BUILD=$(BUILD) bash benches/logic.sh
 
@@ -51,11 +68,34 @@ function: setup
 testmode: setup rtl schematic
 	signoff sim $(CONFIG) selftest --corner $(CORNER) --samples 0
 
+# Each block's shortest bench at the crossings that the four corners leave out,
+# run by hand and recorded, never in CI. Every run goes ahead even after a miss,
+# and the target fails at the end if any run missed a row.
+CROSSINGS_CONFIG := crossings/lna60_crossings.toml
+CROSSINGS := ss_cold_hv ff_hot_lv tt_cold tt_hot ss_hot_bcs ff_cold_wcs
+
+.PHONY: crossings mismatch
+crossings: setup rtl schematic layout
+	@missed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in sparams noise loop selftest; do \
+	    samples=""; [ $$bench = selftest ] && samples="--samples 0"; \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$samples --out $(BUILD)/crossings/$$corner/$$bench \
+	      || missed="$$missed $$bench/$$corner"; \
+	  done; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings missed:$$missed"; exit 1; fi
+
+# sparams and noise over 30 mismatch samples at ss_hot, on the extracted core, outside CI
+mismatch: setup layout
+	signoff sim crossings/lna60_mismatch.toml sparams noise --corner ss_hot -j $$(nproc) --out $(BUILD)/mismatch
+
 # the whole check, as CI runs it
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup rtl schematic
+signoff: setup rtl schematic layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 

@@ -30,21 +30,19 @@ xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
 .control
 op
-let ic_q1_ma = @q.xcore.xmain.xq1.qnpn13g2[ic]*1000
-let ic_q2_ma = @q.xcore.xaux.xq2.qnpn13g2[ic]*1000
-let ic_q3_ma = @q.xcore.xsum.xq3.qnpn13g2[ic]*1000
+* collector currents, read in the collector coils outside the core
+let ic_q1_ma = -1000*i(l.xnetwork.xlx.ls)
+let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
+let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
 noise v(rfout) vsignal lin 1 60g 60g 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 
-* share of output noise power from Q1, and NF from inoise for a cross-check
-let q1_share = (onoise_q.xcore.xmain.xq1.qnpn13g2/onoise_spectrum)^2
-let q2_share = (onoise_q.xcore.xaux.xq2.qnpn13g2/onoise_spectrum)^2
-let q3_share = (onoise_q.xcore.xsum.xq3.qnpn13g2/onoise_spectrum)^2
+* NF from inoise, a cross-check of the post script
 let nf_check_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
-print q1_share q2_share q3_share nf_check_db
+print nf_check_db
 .endc
 
 .end

@@ -27,9 +27,10 @@ xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
 .control
 op
-let ic_q1_ma = @q.xcore.xmain.xq1.qnpn13g2[ic]*1000
-let ic_q2_ma = @q.xcore.xaux.xq2.qnpn13g2[ic]*1000
-let ic_q3_ma = @q.xcore.xsum.xq3.qnpn13g2[ic]*1000
+* collector currents, read in the collector coils outside the core
+let ic_q1_ma = -1000*i(l.xnetwork.xlx.ls)
+let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
+let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 sp lin 120 1g 120g
 wrs2p lna60.s2p

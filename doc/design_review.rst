@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Every figure here comes from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1, T2 and T4 from a reading of the plan's revised sections on the output match, layout and extraction. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ Two readings of the plan found the cases below. Rows R1 to R10 come from the des
      - With Cf only a DC block and a line under half a wave, b lags, while a capacitive Cx into the resistive summing node makes Yx lead, so Yx = g2 b has no solution. Worked at tt, Q1's noise current at s rose fourfold and the signal Gm fell to 42 mS (about 7.6 dB of S21).
      - blocking
      - The x branch is inductive at 60 GHz (series coil Lxs, Cx a DC block only), the feedback network stays under a quarter wave, aiming at b near -60 to -75 degrees and Yx near -75 to -90 degrees.
-     - Q1's share of output noise printed by the noise bench at tt, rows nf, s21 and stability_k
+     - row noise_cancellation (Q1's share of the output noise at most 0.35 at every corner, noise_schematic bench, schematic only because the extracted core keeps no device names), rows nf, s21 and stability_k
    * - R8
      - With Gm of 70 mS, barely above g2, Q2's own noise added 0.95 to 1.26 to the noise factor (about 5.1 dB at tt, 6.0 to 6.6 dB at ss_hot). Raising RL, the first remedy for low gain, does nothing for NF.
      - major
@@ -75,5 +75,36 @@ Two readings of the plan found the cases below. Rows R1 to R10 come from the des
    * - S3
      - Rows binding on the extracted circuit (S21, NF, S11, the model) sit in the configuration of kind models, and nothing made their benches load the extracted core. A schematic NF of 6.2 dB would pass where the extracted 6.8 dB fails.
      - major
-     - The sparams, noise and model benches must load the core extracted from the current LVS-clean layout and fail when it is missing or stale. Only sparams_schematic uses the schematic core. Not built yet, since the core is not drawn.
-     - listed as open in the pending list until the layout exists
+     - ``lna60_core`` is now the drawn leaf of the sign-off configuration, with its layout built from the script by ``make layout`` and extracted with capacitance only, so every deck that instantiates the core simulates the extraction of the current GDS. LVS runs in the same sign-off run, and a missing GDS fails every row. Only sparams_schematic, noise_schematic and selftest stay on the schematic.
+     - the ``cells.spice`` of each run, which begins with ``lna60_core, extracted by Magic``; every row of the sign-off run in CI
+   * - L1
+     - S22 lay between -3.5 and -4.8 dB across 57 to 64 GHz at every corner and at the crossings, because the output network presented about 160 ohm at Q3's collector while the tank's own loss is about 800 ohm. About 2.5 dB of gain was left unused.
+     - major
+     - A double-tuned output network outside the core (Lo 155 pH at o, a 20 fF coupling MIM, 45 pH and 129 fF at rfout) with a 1.2 kohm rppd from o to vdd that lowers the first resonator's Q, so the match also holds with the MIMs at the opposite corner to the HBTs. It was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout). Extracted S22 is -10.7 dB or better at the four corners, and S21 at ss_hot rose from 12.0 to 12.7 dB.
+     - row s22 (at most -10 dB, sparams bench, extracted, every corner), rows s21 and stability_k, and the crossings record
+   * - L2
+     - The function bench read the tone 0.4 dB under S21, because its 20 ps largest step was longer than a period and gear integration damped the tanks.
+     - minor
+     - The deck runs trap integration with trtol=1, which holds the tone's steps near a fortieth of a period, and a 1 ns largest step through the wake. The tone starts at 500 ns, after the bias has settled from power-down.
+     - rows function_tt and function against s21 at every corner of the sign-off run (within 0.1 dB)
+   * - L3
+     - The loop bench copied the top and the selftest bench copied the core's instances and the top's DC paths, and nothing checked either copy.
+     - major
+     - The lines, coils and matches are one subcircuit, ``lna60_network``, which the top and every bench instantiate. The selftest deck still holds the core's five instances, because it reaches the leg outputs and sense nodes, and ``tests/test_copies.py`` fails when they, or any bench's wiring of core and network, differ from the design.
+     - ``tests/test_copies.py`` in the project's tests
+   * - T1
+     - Once the core is extracted, probes through the top such as ``@q.xdut.xcore.xmain.xq1.qnpn13g2[ic]`` name nothing, and every run of sparams, noise and function is voided.
+     - blocking
+     - The decks instantiate the core and the network at their own top level and read the collector currents in the collector coils outside the core. Node probes into the core (the sense and edge nodes of the core_dc bench) are renamed by the sign-off command. The per-device noise shares moved to the noise_schematic bench.
+     - every row of the sign-off run, judged on the extracted core
+   * - T2
+     - One resonator at Q3's collector can't hold -10 dB of S22 across the band, and a tuned output makes S21 follow the MIM corners more closely.
+     - major
+     - The double-tuned network of L1, checked with the MIMs and resistors at both extremes against the HBTs.
+     - row s22 at every corner, and the crossings ss_hot_bcs and ff_cold_wcs in the crossings record
+   * - T4
+     - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
+     - major
+     - The wire loads are in ``ip/wire_loads.spice``, one subcircuit of loads per block. ``benches/wired_schematic.py`` adds them to the blocks for the schematic benches (selftest, sparams_schematic and noise_schematic), and no other deck loads them.
+     - the decks of those three benches, and the generated netlist in each of their run folders
+

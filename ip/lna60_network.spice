@@ -5,8 +5,8 @@
 .subckt lna60_network vdd vss rfin rfout in fb x y xs s o
 
 * input match
-xlin rfin vss coil l=100p     ; shunt leg of the high-pass match, grounds rfin at DC
-xcin rfin in cap_cmim w=12.1u l=12.1u     ; 220 fF, series leg and DC block
+xlin rfin vss coil l=90p     ; shunt leg of the high-pass match, grounds rfin at DC
+xcin rfin in cap_cmim w=12.7u l=12.7u     ; 244 fF, series leg and DC block, centred so 30 fF more at in still holds S11
 
 * feedback from the main collector
 xfeedback x fb vss tline z0=88 deg=64     ; b of 0.12 at -80 degrees, sets the match
@@ -17,12 +17,14 @@ xlxs x xs coil l=75p     ; keeps the branch inductive at 60 GHz, Cx is only a DC
 * collector and emitter coils
 xlx x vdd coil l=400p     ; tunes the main collector
 xly y vdd coil l=375p     ; choke, sends Q2's current into s
-xlo o vdd coil l=140p     ; output tank with the match
+xlo o vdd coil l=155p     ; first output resonator, with Q3's extracted collector node and the coupling MIM
 xls s vss coil l=400p     ; resonates Q3's emitter node
 
-* output match
-xcout o rfout cap_cmim w=4.5u l=4.5u     ; 30 fF, series leg and DC block
-xlout rfout vss coil l=400p     ; shunt leg, about 160 ohm at o
+* double-tuned output match
+xdamp o vdd vss rppd w=0.5u l=2.1u     ; 1.2 kohm, lowers the first resonator's Q so the match holds at every corner
+xcc o rfout cap_cmim w=3.6u l=3.6u     ; 20 fF, couples the resonators and blocks DC
+xlrf rfout vss coil l=45p     ; second resonator, a small coil because the 50 ohm port loads it directly
+xcrf rfout vss cap_cmim w=9.2u l=9.2u     ; 129 fF, tunes the second resonator
 
 * pads and the line stub at xs
 xwrfin rfin vss cparasitic c=3f

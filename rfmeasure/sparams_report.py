@@ -1,8 +1,8 @@
-"""S21, S11, K and |Delta| of lna60.s2p in the run folder."""
+"""S21, S11, S22, K and |Delta| of lna60.s2p in the run folder."""
 
 from .report import main_guard, run_folder
 from .touchstone import read_two_port
-from .twoport import delta_max, k_min, s11_max_db, s21_db
+from .twoport import delta_max, k_min, s11_max_db, s21_db, s22_max_db
 
 
 def measure(path):
@@ -11,6 +11,7 @@ def measure(path):
     return {
         "s21_db": s21_db(frequency, s, 60e9),
         "s11_max_db": s11_max_db(frequency, s, 57e9, 64e9),
+        "s22_max_db": s22_max_db(frequency, s, 57e9, 64e9),
         "k_min": k_min(frequency, s, 1e9, 120e9),
         "delta_max": delta_max(frequency, s, 1e9, 120e9),
     }

@@ -56,9 +56,16 @@ def s21_db(frequency, s, at):
     return float(to_db(np.abs(interpolate(frequency, s[:, 1, 0], at))))
 
 
-def s11_max_db(frequency, s, start, stop):
-    """Largest |S11| in the band, band edges included by interpolation."""
-    s11 = s[:, 0, 0]
-    inside = np.abs(s11[band_mask(frequency, start, stop)])
-    edges = [np.abs(interpolate(frequency, s11, edge)) for edge in (start, stop)]
+def largest_db(frequency, values, start, stop):
+    """Largest magnitude of one S-parameter in the band, band edges included by interpolation."""
+    inside = np.abs(values[band_mask(frequency, start, stop)])
+    edges = [np.abs(interpolate(frequency, values, edge)) for edge in (start, stop)]
     return float(to_db(max(np.max(inside), *edges)))
+
+
+def s11_max_db(frequency, s, start, stop):
+    return largest_db(frequency, s[:, 0, 0], start, stop)
+
+
+def s22_max_db(frequency, s, start, stop):
+    return largest_db(frequency, s[:, 1, 1], start, stop)

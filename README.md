@@ -2,7 +2,7 @@
 
 dacancel_lna60 is a 60 GHz low-noise amplifier for a 57 to 64 GHz receiver on IHP SG13G2. It cancels the noise of its input device. A shunt-feedback common-emitter stage (Q1) sets the 50 ohm input match, an auxiliary common-emitter stage (Q2) senses the same input voltage, and a common-base stage (Q3) adds both collector currents at its emitter, where Q1's collector noise arrives in antiphase and largely cancels. A DC self-test checks the bias current of each stage against a window of 0.8 to 1.2 times nominal, so a production tester can screen the part with a clock, a start pin and three pass bits and no RF equipment.
 
-Every figure in this README comes from the schematic. The core is not drawn yet, so no figure comes from an extracted layout.
+The sign-off rows are judged on the drawn core after capacitance extraction, with the lines, coils and matches around it as lumped models. Each figure below says whether it comes from the extracted core or from the schematic, and names the run that made it.
 
 ## Block diagram
 
@@ -12,11 +12,11 @@ Every figure in this README comes from the schematic. The core is not drawn yet,
                    |                                      |
 rfin --+--| |--+-- in --> Q1 main, CE --- x --+-- Lxs --| |--+
        |  Cin  |                             Cx            |
-      Lin      +--| |--> Q2 aux, CE ----- y ------| |------ s --> Q3 sum, CB --- o --| |--+-- rfout
-       |          Ca                              Cy        |                   Cout  |
-      vss                                                  Ls                        Lout
-                                                            |                         |
-                                                           vss                       vss
+      Lin      +--| |--> Q2 aux, CE ----- y ------| |------ s --> Q3 sum, CB --- o --+--| |--+-- rfout
+       |          Ca                              Cy        |                   |  Cc   |
+      vss                                                  Ls                  Lo, Rd   Lrf || Crf
+                                                            |                   |       |
+                                                           vss                 vdd     vss
 
 iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3)
               |  in test mode each stage's own PMOS leg is steered into the sense path
@@ -24,7 +24,9 @@ iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3
          window comparator --> cmp --> lna60_seq (clk, rst_n, pd, test_start) --> pass[2:0], test_done
 ```
 
-The collector coils Lx, Ly and Lo (400, 375 and 140 pH) go to vdd and are left out of the drawing. The x branch into the summing node is inductive at 60 GHz (Lxs of 75 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at about 0.34, and the gain comes from g2 and the 160 ohm load at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
+The collector coils Lx and Ly (400 and 375 pH) go to vdd and are left out of the drawing. The x branch into the summing node is inductive at 60 GHz (Lxs of 75 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at about 0.35, and the gain comes from g2 and the matched tank at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
+
+The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF MIM (Cc) couples it to a second resonator at rfout (45 pH with 129 fF), and a 1.2 kohm rppd (Rd) from o to vdd lowers the first resonator's Q so that S22 holds across 57 to 64 GHz with the MIMs at either extreme. The network was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout).
 
 | Block | File | Contents |
 |---|---|---|
@@ -33,9 +35,11 @@ The collector coils Lx, Ly and Lo (400, 375 and 140 pH) go to vdd and are left o
 | Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 2 mA), its reference with the emitter coil's DC drop, Cx, Cy, base bypass |
 | Bias | `ip/bias.spice` | MOS mirrors from iref, one PMOS gate node a stage, power-down, test-mode steering |
 | Window comparator | `ip/window_comparator.spice` | sense mirrors and rppd, edge divider, muxes, two-stage comparator |
-| Core | `ip/lna60_core.spice` | the cell that will be drawn |
-| Top | `ip/lna60.spice` | core, input match, feedback line, coils, output match |
+| Core | `ip/lna60_core.spice`, `layout/lna60_core.py` | the drawn cell, its schematic and its layout script |
+| Network | `ip/lna60_network.spice` | input match, feedback line, coils, double-tuned output match |
+| Top | `ip/lna60.spice` | core and network |
 | Lines and coils | `ip/tline.spice`, `ip/coil.spice` | lumped RLC ladders with a Q of 15 at 60 GHz |
+| Wire loads | `ip/wire_loads.spice` | estimated wire loads of the five blocks, for the schematic benches only |
 | Sequencer | `rtl/lna60_seq.sv` | self-test sequencer, see `rtl/README.md` |
 
 ## Ports
@@ -53,50 +57,78 @@ The collector coils Lx, Ly and Lo (400, 375 and 140 pH) go to vdd and are left o
 
 ## Results
 
-Each figure below comes from the schematic. The rows with a limit are those of the sign-off run in CI (`bash .ci/run`, which runs `signoff run signoff/lna60.toml`), with 30 mismatch samples for each corner of the selftest row. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner, which also gave the figures that no row judges, such as DC power away from tt and the collector currents.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | 15.91 | 15.07 | 12.62 | 18.50 | sparams |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | -12.61 | -11.82 | -11.08 | -12.77 | sparams |
-| NF at 60 GHz (dB) | at most 6.5 | 3.26 | 3.18 | 4.40 | 2.43 | noise |
-| Least K, 1 to 120 GHz | at least 1 | 10.58 | 11.52 | 12.92 | 3.85 | sparams, sparams_schematic |
-| Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.746 | 0.719 | 0.707 | 0.820 | sparams, sparams_schematic |
-| Tone gain after power-up (dB) | at least 10 | 15.63 | 14.73 | 12.20 | 18.36 | function |
-| DC power (mW) | at most 18, at tt | 9.62 | 8.09 | 8.16 | 11.29 | function |
-| DC power budget (mW), stretch | at most 9, at tt | 9.62, unmet | | | | function |
-| NF at tt (dB), stretch | at most 5 | 3.26 | | | | noise |
-| Correct self-test verdicts, every sample | 7 of 7 | 7 | 7 | 7 | 7 | selftest |
-| Least comparator margin over 30 samples (mV) | | 20.9 | 24.2 | 23.5 | 17.0 | selftest |
-| Loop gain A b at 60 GHz | at most 0.5 | 0.337 | 0.313 | 0.260 | 0.437 | loop |
-| Sequencer bench failures | 0 | 0 | | | | logic |
-| Unknown outputs after reset | 0 | 0 | | | | logic |
-| Failures with the clock stopped | 0 | 0 | | | | logic |
+| Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| S21 at 60 GHz (dB) | at least 10 | extracted | 15.57 | 15.18 | 12.70 | 17.30 | sparams |
+| | | schematic | 15.21 | 14.82 | 12.33 | 16.94 | sparams_schematic |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.69 | -11.97 | -11.18 | -13.25 | sparams |
+| | | schematic | -12.01 | -14.15 | -13.40 | -11.46 | sparams_schematic |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -14.83 | -11.51 | -10.69 | -10.88 | sparams |
+| | | schematic | -17.40 | -11.74 | -11.26 | -10.46 | sparams_schematic |
+| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.36 | 3.28 | 4.54 | 2.51 | noise |
+| | | schematic | 3.41 | 3.32 | 4.56 | 2.56 | noise_schematic |
+| Least K, 1 to 120 GHz | at least 1 | extracted | 11.13 | 12.60 | 13.18 | 7.69 | sparams |
+| | | schematic | 18.28 | 19.32 | 21.26 | 10.71 | sparams_schematic |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.873 | 0.873 | 0.873 | 0.899 | sparams |
+| | | schematic | 0.873 | 0.873 | 0.873 | 0.875 | sparams_schematic |
+| Tone gain after power-up (dB) | at least 10 | extracted | 15.55 | 15.14 | 12.64 | 17.34 | function |
+| DC power (mW) | at most 18, at tt | extracted | 9.65 | 8.11 | 8.19 | 11.31 | function |
+| DC power budget (mW), stretch | at most 9, at tt | extracted | 9.65, unmet | | | | function |
+| NF at tt (dB), stretch | at most 5 | extracted | 3.36 | | | | noise |
+| Q1's share of output noise | at most 0.35 | schematic | 0.219 | 0.231 | 0.287 | 0.154 | noise_schematic |
+| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.353 | 0.330 | 0.275 | 0.453 | loop |
+| Correct self-test verdicts, every sample | 7 of 7 | schematic | SELFTEST_TT | SELFTEST_SC | SELFTEST_SH | SELFTEST_FC | selftest |
+| Least comparator margin over 30 samples (mV) | | schematic | MARGIN_TT | MARGIN_SC | MARGIN_SH | MARGIN_FC | selftest |
+| Largest bias error against nominal (%) | at most 10 | extracted | 3.58 | 2.75 | 3.15 | 9.43 | core_dc |
+| Sequencer bench failures | 0 | RTL | 0 | | | | logic |
+| Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
+| Failures with the clock stopped | 0 | RTL | 0 | | | | logic |
 
-The tone gain of the function bench sits 0.14 to 0.42 dB under S21 at the same corner. Halving the time step to 0.5 ps at tt, on a copy of the bench, left it at 15.63 dB, so the gap does not come from the step. Its cause was not traced. The function bench drives the whole circuit from a supply ramp and reads a -40 dBm tone after the bias has settled, so it also shows that the amplifier starts from power-down.
+The S22 row and the rows on Q1's noise share, the loop gain and the bias error are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.4% over nominal at 1.32 V. The sense copies agree with the window's centre within 0.33% at every corner, so the self-test's window moves with them.
 
-Further figures printed by the benches:
+The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.05 dB at every corner on the extracted core.
+
+Further figures printed by the benches on the extracted core:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Q1, Q2, Q3 collector current (mA) | 3.02, 1.98, 2.00 | 2.79, 1.83, 1.92 | 2.79, 1.85, 1.94 | 3.31, 2.16, 2.04 | function |
-| Largest VCE (V) | 1.20 | 1.08 | 1.07 | 1.34 | function |
-| Q1's share of output noise | 0.21 | 0.22 | 0.28 | 0.15 | noise |
-| Q2's share of output noise | 0.22 | 0.21 | 0.24 | 0.19 | noise |
-| Input node capacitance, match removed (fF) | 69 | 79 | 82 | 55 | loop |
+| Q1, Q2, Q3 collector current (mA) | 3.03, 1.99, 2.00 | 2.80, 1.84, 1.92 | 2.80, 1.86, 1.94 | 3.31, 2.16, 2.03 | function |
+| Largest VCE (V) | 1.23 | 1.10 | 1.09 | 1.37 | function |
+| Input node capacitance, match removed (fF) | 80.5 | 89.4 | 92.2 | 68.0 | loop |
 
-With cancellation in place Q1 contributes about a fifth of the output noise. On a copy of the design with Cy disconnected, so that Q2's current no longer reaches the summing node, the noise bench at tt gave a Q1 share of 0.51 and an NF of 11.0 dB, with S21 down to 7.1 dB.
+The crossings that the four corners leave out, and a 30-sample mismatch run at ss_hot, are recorded in `doc/crossings.md`. Every row held at every crossing. Over mismatch S22 is the weak figure, since Q3's current follows the 10% area spread between it and its reference, and 14 of 30 samples read above -10 dB.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today that includes the power budget (stretch), the Verilog-A model and its row, the sequencer's OpenROAD flow and its three rows, the drawn core and its configuration, the benches on the extracted core, the planted faults and the datasheet.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today that is the power budget (stretch), the Verilog-A model and its row, the sequencer's OpenROAD flow and its three rows, the planted circuit fault that the model must catch, the planted logic fault, and the datasheet.
+
+## Layout
+
+The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 172 um by 388 um (66,683 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
+
+![lna60_core](doc/layout.png)
+
+Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits 1.55 um from its RF device.
+
+The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) as 80.5 fF on the extracted core against 60.6 fF on the schematic without wire loads, both at tt.
+
+| Net | Extracted (fF) | Of which wires drawn, estimated (fF) | Budget for wiring (fF) |
+|---|---|---|---|
+| in | 17.5 | 9.5 | under 30 |
+| x | 7.4 | 4.6 | under 15 |
+| s | 17.7 | 5.1 | under 15 |
+| o | 6.9 | 4.6 | under 15 |
+
+At s the total is over the budget, but 8.8 fF of it is the bottom plates of Cx and Cy and 3.9 fF is Q3's own metal, which no wiring change removes. The wire estimates come from stand-alone extractions of the same kit cells.
 
 ## Setting up and running
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` that ends with SIGNOFF PASS is signed off. While items stand in `signoff/pending` it ends with SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen (which the sign-off command runs for DRC, LVS and extraction), Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` that ends with SIGNOFF PASS is signed off. While items stand in `signoff/pending` it ends with SIGNOFF OPEN.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-bash .ci/run     # installs the packages, builds the sequencer, runs the tests (make test)
+bash .ci/run     # installs the packages, builds the sequencer and the layout, runs the tests (make test)
 make main        # S-parameters and noise of the LNA at tt, Touchstone file in build/results
 ```
 
@@ -110,4 +142,15 @@ The test command is `make test`. It runs the measurement package's tests with py
 | `make testmode` | the seven self-test cases in one session, with the sequencer in Icarus |
 | `make logic` | the sequencer's self-checking testbench |
 
-The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier and a published example. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
+These need no corner:
+
+| Target | Does |
+|---|---|
+| `make layout` | builds `build/gds/lna60_core.gds` from `layout/lna60_core.py` |
+| `make lvs`, `make pex` | LVS and capacitance extraction of the core by the sign-off command |
+| `make layout-plot` | redraws `doc/layout.png` from the GDS |
+| `make schematic` | the core's schematic with estimated wire loads, `build/schematic/lna60_core.spice`, for the self-test deck |
+| `make crossings` | the shortest bench of each block at the six crossings, recorded in `doc/crossings.md` (not in CI) |
+| `make mismatch` | sparams and noise over 30 mismatch samples at ss_hot (not in CI) |
+
+The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, and a missing via stack at Q2's base, caught by LVS. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
