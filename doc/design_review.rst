@@ -80,7 +80,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - L1
      - S22 lay between -3.5 and -4.8 dB across 57 to 64 GHz at every corner and at the crossings, because the output network presented about 160 ohm at Q3's collector while the tank's own loss is about 800 ohm. About 2.5 dB of gain was left unused.
      - major
-     - A double-tuned output network outside the core (Lo 155 pH at o, a 20 fF coupling MIM, 45 pH and 129 fF at rfout) with a 1.2 kohm rppd from o to vdd that lowers the first resonator's Q, so the match also holds with the MIMs at the opposite corner to the HBTs. It was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout). Extracted S22 is -10.7 dB or better at the four corners, and S21 at ss_hot rose from 12.0 to 12.7 dB.
+     - A double-tuned output network outside the core (Lo 155 pH at o, a 20 fF coupling MIM, 45 pH and 129 fF at rfout) with a 1.2 kohm rppd from o to vdd that lowers the first resonator's Q, so the match also holds with the MIMs at the opposite corner to the HBTs. It was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout). Extracted S22 is -10.7 dB or better at the four corners and at the crossings. S21 at ss_hot is 12.70 dB extracted, against 12.62 dB for the first cut on the schematic, so the damping and the second resonator used up most of what the match won. Over 30 mismatch samples at ss_hot, 14 read S22 above -10 dB (see the crossings record).
      - row s22 (at most -10 dB, sparams bench, extracted, every corner), rows s21 and stability_k, and the crossings record
    * - L2
      - The function bench read the tone 0.4 dB under S21, because its 20 ps largest step was longer than a period and gear integration damped the tanks.
@@ -106,5 +106,5 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
      - major
      - The wire loads are in ``ip/wire_loads.spice``, one subcircuit of loads per block. ``benches/wired_schematic.py`` adds them to the blocks for the schematic benches (selftest, sparams_schematic and noise_schematic), and no other deck loads them.
-     - the decks of those three benches, and the generated netlist in each of their run folders
+     - the selftest deck, which includes ``build/schematic/lna60_core.spice`` from ``make schematic``, and the decks that ``benches/schematic.sh`` writes into the run folders of sparams_schematic and noise_schematic; ``tests/test_wired_schematic.py``
 

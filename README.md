@@ -79,8 +79,8 @@ The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, whic
 | NF at tt (dB), stretch | at most 5 | extracted | 3.36 | | | | noise |
 | Q1's share of output noise | at most 0.35 | schematic | 0.219 | 0.231 | 0.287 | 0.154 | noise_schematic |
 | Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.353 | 0.330 | 0.275 | 0.453 | loop |
-| Correct self-test verdicts, every sample | 7 of 7 | schematic | SELFTEST_TT | SELFTEST_SC | SELFTEST_SH | SELFTEST_FC | selftest |
-| Least comparator margin over 30 samples (mV) | | schematic | MARGIN_TT | MARGIN_SC | MARGIN_SH | MARGIN_FC | selftest |
+| Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
+| Least comparator margin over 30 samples (mV) | | schematic | 20.9 | 24.2 | 23.5 | 17.0 | selftest |
 | Largest bias error against nominal (%) | at most 10 | extracted | 3.58 | 2.75 | 3.15 | 9.43 | core_dc |
 | Sequencer bench failures | 0 | RTL | 0 | | | | logic |
 | Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
@@ -90,7 +90,7 @@ The S22 row and the rows on Q1's noise share, the loop gain and the bias error a
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.05 dB at every corner on the extracted core.
 
-Further figures printed by the benches on the extracted core:
+Further figures printed by the benches on the extracted core, in the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's 
 
 Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits 1.55 um from its RF device.
 
-The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) as 80.5 fF on the extracted core against 60.6 fF on the schematic without wire loads, both at tt.
+The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 80.5 fF on the extracted core (sign-off run) against 61.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), well inside the input node's budget of 140 fF.
 
 | Net | Extracted (fF) | Of which wires drawn, estimated (fF) | Budget for wiring (fF) |
 |---|---|---|---|
