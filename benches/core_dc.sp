@@ -34,8 +34,8 @@ let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
 * test mode: each leg feeds its sense diode, and the comparator runs
-* The extracted core keeps no device names, so every current here comes from a drop
-* across the rppd strings. A sense mirror copies its leg at 10 fingers to the diode's 59,
+* Device probes don't reach into the extracted core (its MOS devices are renumbered), so
+* every current here comes from a drop across the rppd strings. A sense mirror copies its leg at 10 fingers to the diode's 59,
 * 64 or 49.
 alter vtest dc = $&vdd
 op
