@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 # benches call python3 for their post scripts, so the venv goes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: main setup rtl schematic logic sparams noise function testmode pytest signoff test layout layout-plot lvs pex
+.PHONY: main setup rtl schematic logic flow model sparams noise function testmode pytest signoff test layout layout-plot lvs pex
 
 main: sparams noise
 
@@ -51,6 +51,10 @@ pex: layout
 logic:
 	BUILD=$(BUILD) bash benches/logic.sh
 
+# sequencer through the stock ORFS flow, figures on stdout
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
 # one bench at one corner, Touchstone and noise files kept in $(BUILD)/results
 sparams: setup
 	signoff sim $(CONFIG) sparams --corner $(CORNER)
@@ -64,6 +68,12 @@ noise: setup
 
 function: setup
 	signoff sim $(CONFIG) function --corner $(CORNER)
+
+# the Verilog-A model fitted at one corner, its .osdi and parameters kept in $(BUILD)/model
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/model/signoff
+	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/lna60_model.osdi $(BUILD)/model/
+	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/lna60_model.params $(BUILD)/model/lna60_model_$(CORNER).params
 
 testmode: setup rtl schematic
 	signoff sim $(CONFIG) selftest --corner $(CORNER) --samples 0
@@ -99,6 +109,15 @@ signoff: setup rtl schematic layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 
+# the datasheet generator runs on CI's own sign-off run, into build/ so doc/ stays as committed
 test: pytest signoff
+	$(MAKE) datasheet DATASHEET_OUT=$(BUILD)/datasheet
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# datasheet and its plots from a finished sign-off run, which this target does not start
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+DATASHEET_OUT ?= doc
+.PHONY: datasheet
+datasheet: setup
+	python3 doc/datasheet_gen.py --run $(SIGNOFF_RUNS)/lna60 --core-run $(SIGNOFF_RUNS)/lna60_core --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)

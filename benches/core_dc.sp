@@ -61,10 +61,10 @@ let window_offset_pct = 100*vecmax(abs(offset))
 
 * errors against nominal, in percent
 let error = vector(4)
-let error[0] = 100*(leg1/294e-6 - 1)
-let error[1] = 100*(leg2/323e-6 - 1)
-let error[2] = 100*(leg3/246e-6 - 1)
-let error[3] = 100*(comparator/50e-6 - 1)
+let error[0] = 100*(leg1/268e-6 - 1)
+let error[1] = 100*(leg2/291e-6 - 1)
+let error[2] = 100*(leg3/223e-6 - 1)
+let error[3] = 100*(comparator/45.45e-6 - 1)
 let bias_error_pct = vecmax(abs(error))
 print leg1_ua leg2_ua leg3_ua comparator_ua window_offset_pct
 print bias_error_pct

@@ -77,15 +77,20 @@ module lna60_seq_tb;
   endfunction
 
   // selection monitor
+  // In a netlist sel and sel_hi come from separate flip-flops, which switch in
+  // separate delta cycles of one time step. We record a selection 1 ns after
+  // the change, so such a step is not counted as an extra selection.
   logic [3:0] selections [16];
   int selection_count = 0;
   logic reset_seen = 1'b0;
 
-  always @(sel or sel_hi)
+  always @(sel or sel_hi) begin
+    #1ns;
     if (test_en === 1'b1 && sel !== 3'b000) begin
       if (selection_count < 16) selections[selection_count] = {sel, sel_hi};
       selection_count++;
     end
+  end
 
   always @(posedge clk) begin
     if (reset_seen && unknown_bits() != 0) unknown_outputs++;

@@ -36,12 +36,14 @@ let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
 let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
-noise v(rfout) vsignal lin 1 60g 60g 1
+* 50 to 70 GHz in 1 GHz steps for the datasheet's plot. The post script needs a point at
+* exactly 60 GHz, which is index 10.
+noise v(rfout) vsignal lin 21 50g 70g 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 
-* NF from inoise, a cross-check of the post script
-let nf_check_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+* NF at 60 GHz from inoise, a cross-check of the post script
+let nf_check_db = 10*log10(inoise_spectrum[10]^2/(4*1.380649e-23*290*50))
 print nf_check_db
 .endc
 

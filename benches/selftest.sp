@@ -7,7 +7,7 @@
 .param tverdict=4.75u
 .param tcase={4.8u+0.6u*wake}
 .param tstop={tfirst+7*tcase}
-.param inom1=0.294m inom2=0.323m inom3=0.246m
+.param inom1=0.268m inom2=0.291m inom3=0.223m
 .csparam period={period} tfirst={tfirst} tcase={tcase} tverdict={tverdict}
 
 * supply and reference

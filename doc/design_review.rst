@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1, T2 and T4 from a reading of the plan's revised sections on the output match, layout and extraction. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - R6
      - One-emitter references at the RF devices' density draw about 0.9 mA together, so the 9 mW budget can't hold. Each RF device also runs 1 to 2 K warmer than its reference, adding 4 to 8% current.
      - minor
-     - Accept about 9.6 mW against the 18 mW limit and let the power_budget stretch row print the miss. Set the reference currents from simulation with self-heating on.
+     - Set the reference currents from simulation with self-heating on. The first drawn core drew 9.65 mW. Each stage diode now has eleven fingers against its leg's 59, 64 or 49, so every stage runs 9% lower (2.75, 1.8 and 1.8 mA at tt) and the budget holds, with the binding rows still met at every corner (see the note on DC power).
      - rows power and power_budget at tt, stage currents printed by the function bench
    * - R7
      - With Cf only a DC block and a line under half a wave, b lags, while a capacitive Cx into the resistive summing node makes Yx lead, so Yx = g2 b has no solution. Worked at tt, Q1's noise current at s rose fourfold and the signal Gm fell to 42 mS (about 7.6 dB of S21).
@@ -80,7 +80,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - L1
      - S22 lay between -3.5 and -4.8 dB across 57 to 64 GHz at every corner and at the crossings, because the output network presented about 160 ohm at Q3's collector while the tank's own loss is about 800 ohm. About 2.5 dB of gain was left unused.
      - major
-     - A double-tuned output network outside the core (Lo 155 pH at o, a 20 fF coupling MIM, 45 pH and 129 fF at rfout) with a 1.2 kohm rppd from o to vdd that lowers the first resonator's Q, so the match also holds with the MIMs at the opposite corner to the HBTs. It was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout). Extracted S22 is -10.7 dB or better at the four corners and at the crossings. S21 at ss_hot is 12.70 dB extracted, against 12.62 dB for the first cut on the schematic, so the damping and the second resonator used up most of what the match won. Over 30 mismatch samples at ss_hot, 14 read S22 above -10 dB (see the crossings record).
+     - A double-tuned output network outside the core (Lo 155 pH at o, a 20 fF coupling MIM, 45 pH and 129 fF at rfout) with a 1.2 kohm rppd from o to vdd that lowers the first resonator's Q, so the match also holds with the MIMs at the opposite corner to the HBTs. It was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout). Extracted S22 is -10.7 dB or better at the four corners and at the crossings. S21 at ss_hot is 12.70 dB extracted, against 12.62 dB for the first cut on the schematic, so the damping and the second resonator used up most of what the match won. Over 30 mismatch samples at ss_hot, 14 read S22 above -10 dB (see the crossings record). After the stage currents were cut by 9% (R6), S21 at ss_hot is 12.18 dB extracted and 11 of 30 samples read S22 above -10 dB.
      - row s22 (at most -10 dB, sparams bench, extracted, every corner), rows s21 and stability_k, and the crossings record
    * - L2
      - The function bench read the tone 0.4 dB under S21, because its 20 ps largest step was longer than a period and gear integration damped the tanks.
@@ -102,9 +102,18 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - major
      - The double-tuned network of L1, checked with the MIMs and resistors at both extremes against the HBTs.
      - row s22 at every corner, and the crossings ss_hot_bcs and ff_cold_wcs in the crossings record
+   * - T3
+     - A circuit fault meant to move a figure of the model can fail nothing. model_s21 compares the model with the circuit it was fitted to, so a slip moves both and the error stays near 0. The iip3 row is a stretch row, and stretch rows are left out of fault runs.
+     - major
+     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo as 1550 pH, and the model bench then read a model S21 of 5.1 dB at tt and 7.0 dB at ff_cold (the highest of the corners run), with model_s21 still at 0 dB. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.60 dB at tt), which no row holds.
+     - row model_gain and its [[fault]] in the sign-off run
    * - T4
      - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
      - major
      - The wire loads are in ``ip/wire_loads.spice``, one subcircuit of loads per block. ``benches/wired_schematic.py`` adds them to the blocks for the schematic benches (selftest, sparams_schematic and noise_schematic), and no other deck loads them.
      - the selftest deck, which includes ``build/schematic/lna60_core.spice`` from ``make schematic``, and the decks that ``benches/schematic.sh`` writes into the run folders of sparams_schematic and noise_schematic; ``tests/test_wired_schematic.py``
-
+   * - T5
+     - With the matched output, a single-tone sweep for the model's cubic term cannot stay under the model's vce_max of 1.6 V. Reading 0.1 dB of compression needs about -29 dBm in, which puts Q3's VCE near 1.74 V at ff_cold.
+     - minor
+     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. It read 1.28 V at tt and 1.44 V at ff_cold.
+     - the model bench's two-tone deck (``benches/model_twotone.sp``) and its figure model.vce_max_v at every corner of the sign-off run

@@ -5,7 +5,7 @@
 xca in base cap_cmim w=14u l=14u     ; 294 fF, passes 85% of v(in)
 
 * RF device
-xq2 y base vss vss npn13G2 Nx=6     ; 2 mA at 0.33 mA an emitter
+xq2 y base vss vss npn13G2 Nx=6     ; 1.8 mA at 0.3 mA an emitter
 xfeed ref base vss rppd w=0.5u l=7.6u     ; 4 kohm
 
 * one-emitter reference

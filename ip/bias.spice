@@ -20,9 +20,9 @@ xon2 gate2 vdd on2 vss sg13_lv_nmos w=10u l=0.13u     ; same as the enable switc
 xon3 gate3 vdd on3 vss sg13_lv_nmos w=10u l=0.13u     ; same as the enable switch
 
 * stage diodes and power-down pull-ups
-xpdiode1 gate1 gate1 vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 50 uA in ten leg fingers
-xpdiode2 gate2 gate2 vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 50 uA in ten leg fingers
-xpdiode3 gate3 gate3 vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 50 uA in ten leg fingers
+xpdiode1 gate1 gate1 vdd vdd sg13_lv_pmos w=176u l=2u ng=11     ; 50 uA in eleven leg fingers, 4.55 uA each
+xpdiode2 gate2 gate2 vdd vdd sg13_lv_pmos w=176u l=2u ng=11     ; same diode
+xpdiode3 gate3 gate3 vdd vdd sg13_lv_pmos w=176u l=2u ng=11     ; same diode
 xpup1 gate1 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-down
 xpup2 gate2 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-down
 xpup3 gate3 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-down
@@ -30,14 +30,14 @@ xpup3 gate3 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-dow
 * stage legs
 * A leg finger is the diode's finger, so a ratio changes with ng and w together. The legs
 * have 0.2 V of headroom at 1.08 V and -20 C, hence the wide, moderately inverted channel.
-xleg1 leg1 gate1 vdd vdd sg13_lv_pmos w=944u l=2u ng=59     ; 0.294 mA, 59 fingers
-xleg2 leg2 gate2 vdd vdd sg13_lv_pmos w=1024u l=2u ng=64     ; 0.323 mA, 64 fingers
-xleg3 leg3 gate3 vdd vdd sg13_lv_pmos w=784u l=2u ng=49     ; 0.246 mA, 49 fingers
+xleg1 leg1 gate1 vdd vdd sg13_lv_pmos w=944u l=2u ng=59     ; 0.268 mA, 59 fingers
+xleg2 leg2 gate2 vdd vdd sg13_lv_pmos w=1024u l=2u ng=64     ; 0.291 mA, 64 fingers
+xleg3 leg3 gate3 vdd vdd sg13_lv_pmos w=784u l=2u ng=49     ; 0.223 mA, 49 fingers
 
 * normal and test steering
-xnormal1 ref1 test_en leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.29 mA
-xnormal2 ref2 test_en leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.32 mA
-xnormal3 ref3 test_en leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.25 mA
+xnormal1 ref1 test_en leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.27 mA
+xnormal2 ref2 test_en leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.29 mA
+xnormal3 ref3 test_en leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.22 mA
 xtest1 tst1 testb leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
 xtest2 tst2 testb leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
 xtest3 tst3 testb leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
@@ -45,10 +45,10 @@ xtest3 tst3 testb leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as 
 * comparator current, on in test mode only
 xsinkc enable iref vss vss sg13_lv_nmos w=10u l=4u ng=5     ; 1:1 with the reference diode
 xgatec gatec test_en enable vss sg13_lv_nmos w=10u l=0.13u     ; opens the copy outside test mode
-xpdiodec gatec gatec vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; same diode as the stages
+xpdiodec gatec gatec vdd vdd sg13_lv_pmos w=176u l=2u ng=11     ; same diode as the stages
 xpupc gatec pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-down
 xpuptest gatec test_en vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd outside test mode
-xlegc legc gatec vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 50 uA, 1:1
+xlegc legc gatec vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 45 uA, ten of the diode's eleven fingers
 xtestc icmp testb legc vdd sg13_lv_pmos w=20u l=0.13u ng=2     ; a sixth of the test switch, same drop
 
 * idle clamps

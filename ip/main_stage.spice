@@ -2,7 +2,7 @@
 .subckt main_stage in fb x ref vss
 
 * RF device
-xq1 x in vss vss npn13G2 Nx=10     ; 3 mA at 0.3 mA an emitter, low NFmin
+xq1 x in vss vss npn13G2 Nx=10     ; 2.75 mA at 0.28 mA an emitter, low NFmin
 xfeed ref in vss rppd w=0.5u l=7.6u     ; 4 kohm, light load on the input node
 
 * one-emitter reference

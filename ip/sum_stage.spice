@@ -6,7 +6,7 @@ xcx xs s cap_cmim w=14u l=14u     ; 294 fF, x branch stays inductive
 xcy y s cap_cmim w=14u l=14u     ; 294 fF
 
 * RF device
-xq3 o base s vss npn13G2 Nx=8     ; 2 mA at 0.25 mA an emitter
+xq3 o base s vss npn13G2 Nx=8     ; 1.8 mA at 0.23 mA an emitter
 xfeed ref base vss rppd w=0.5u l=1.69u     ; 1 kohm
 xbypass base vss cap_cmim w=26u l=26u     ; 1 pF, base grounded at 60 GHz
 

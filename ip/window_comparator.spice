@@ -9,12 +9,12 @@ xinvhi sel_hib sel_hi vdd vss sg13g2_inv_1     ; two gates of load
 
 * sense diodes and mirrors
 * Every NMOS finger here carries 5 uA, so diodes and mirrors share one density and one VGS.
-xsdiode1 tst1 tst1 vss vss sg13_lv_nmos w=59u l=8u ng=59     ; 0.294 mA, 59 fingers
-xsdiode2 tst2 tst2 vss vss sg13_lv_nmos w=64u l=8u ng=64     ; 0.323 mA, 64 fingers
-xsdiode3 tst3 tst3 vss vss sg13_lv_nmos w=49u l=8u ng=49     ; 0.246 mA, 49 fingers
-xsmirror1 sense1 tst1 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA, 80 um2 for matching
-xsmirror2 sense2 tst2 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA, 80 um2 for matching
-xsmirror3 sense3 tst3 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA, 80 um2 for matching
+xsdiode1 tst1 tst1 vss vss sg13_lv_nmos w=59u l=8u ng=59     ; 0.268 mA, 59 fingers
+xsdiode2 tst2 tst2 vss vss sg13_lv_nmos w=64u l=8u ng=64     ; 0.291 mA, 64 fingers
+xsdiode3 tst3 tst3 vss vss sg13_lv_nmos w=49u l=8u ng=49     ; 0.223 mA, 49 fingers
+xsmirror1 sense1 tst1 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
+xsmirror2 sense2 tst2 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
+xsmirror3 sense3 tst3 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
 
 * sense resistors, five units each
 xr1a vdd r1a vss rppd w=2u l=5.9u     ; 800 ohm unit, wide for matching
@@ -34,8 +34,8 @@ xr3d r3c r3d vss rppd w=2u l=5.9u     ; same unit
 xr3e r3d sense3 vss rppd w=2u l=5.9u     ; same unit
 
 * edge divider, 0.8 at four units and 1.2 at six
-xcdiode icmp icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA, same density as the sense diodes
-xcmirror edge_hi icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA, 1:1
+xcdiode icmp icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, same density as the sense diodes
+xcmirror edge_hi icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 1:1
 xda vdd da vss rppd w=2u l=5.9u     ; same unit
 xdb da db vss rppd w=2u l=5.9u     ; same unit
 xdc db dc vss rppd w=2u l=5.9u     ; same unit
@@ -60,11 +60,11 @@ xinplus load plus tail vss sg13_lv_nmos w=8u l=2u ng=2     ; 16 um2, about 1.4 m
 xinminus first minus tail vss sg13_lv_nmos w=8u l=2u ng=2     ; 16 um2, matched pair
 xloadd load load vdd vdd sg13_lv_pmos w=40u l=1u ng=4     ; weak inversion, leaves the pair its VDS
 xloadm first load vdd vdd sg13_lv_pmos w=40u l=1u ng=4     ; matched load
-xtail tail icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA from the comparator current
+xtail tail icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA from the comparator current
 
 * second stage
-xsecond second first vdd vdd sg13_lv_pmos w=80u l=1u ng=8     ; twice the load, balanced at 50 uA
-xsink second icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 50 uA
+xsecond second first vdd vdd sg13_lv_pmos w=80u l=1u ng=8     ; twice the load, balanced at 45 uA
+xsink second icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA
 xidle second test_en vdd vdd sg13_lv_pmos w=1u l=0.13u     ; holds cmp low outside test mode
 
 * idle clamps

@@ -435,11 +435,11 @@ def low_frequency_rows():
     def stage(gate, leg, fingers, chosen):
         return mos(16.0, 2.0, interleave("vdd", dealt((fingers + 1) // 2, chosen, gate, leg), fingers), gate)
 
-    rows.append(("p", [stage("gate2", "leg2", 37, {3, 9, 15})]))
-    rows.append(("p", [stage("gate2", "leg2", 37, {5, 12})]))
+    rows.append(("p", [stage("gate2", "leg2", 37, {3, 9, 15, 18})]))
+    rows.append(("p", [stage("gate2", "leg2", 38, {5, 12})]))
     rows.append(("p", [stage("gate1", "leg1", 35, {3, 9, 15})]))
-    rows.append(("p", [stage("gate1", "leg1", 34, {5, 11})]))
-    rows.append(("p", [stage("gate3", "leg3", 30, {2, 7, 12}), stage("gatec", "legc", 20, {0, 3, 5, 6, 9})]))
+    rows.append(("p", [stage("gate1", "leg1", 35, {5, 11, 17})]))
+    rows.append(("p", [stage("gate3", "leg3", 31, {2, 7, 12, 15}), stage("gatec", "legc", 21, {0, 3, 5, 6, 9, 10})]))
 
     # normal and test steering
     rows.append(("p", [stage("gate3", "leg3", 29, {4, 10}),
