@@ -18,7 +18,7 @@ fail() {
 
 # nothing left from an earlier run
 rm -f model_*.sp model_*.log circuit.s2p circuit_noise.dat circuit_twotone_*.dat model.s2p model_noise.dat \
-  model_twotone_*.dat twotone.dat lna60_model.params lna60_model.osdi openvaf.log
+  model_twotone_*.dat twotone.dat twotone_m*.dat lna60_model.params lna60_model.osdi openvaf.log
 
 # one thread, on top of signoff's own start-up file (models and OSDI)
 {
@@ -37,11 +37,13 @@ circuit_deck() {
       -e "s|^\.include ip/lna60_network\.spice$|.include $root/ip/lna60_network.spice|" "$source"
 }
 
-# deck at one tone level, as NAME_mLEVEL.sp
+# deck at one tone level, as NAME_mLEVEL.sp writing twotone_mLEVEL.dat
 level_deck() {
   local name=$1 level=$2
   grep -q '^\.param ptone=' "$name.sp" || fail "$name.sp sets no ptone"
-  sed -e "s|^\.param ptone=[-0-9.]*|.param ptone=$level|" "$name.sp" > "${name}_m${level#-}.sp"
+  grep -q '^wrdata twotone\.dat ' "$name.sp" || fail "$name.sp writes no twotone.dat"
+  sed -e "s|^\.param ptone=[-0-9.]*|.param ptone=$level|" \
+      -e "s|^wrdata twotone\.dat |wrdata twotone_m${level#-}.dat |" "$name.sp" > "${name}_m${level#-}.sp"
 }
 
 # run one deck and check its log and result
@@ -67,13 +69,22 @@ circuit_deck model_twotone > model_twotone.sp
 simulate model_sparams.sp circuit.s2p
 simulate model_noise.sp circuit_noise.dat
 
+# The two levels are long transients, so they run side by side, one thread each.
+pids=()
+for level in $levels; do
+  level_deck model_twotone "$level"
+  simulate "model_twotone_m${level#-}.sp" "twotone_m${level#-}.dat" &
+  pids+=($!)
+done
+for pid in "${pids[@]}"; do
+  wait "$pid" || fail "a two-tone run of the transistors failed"
+done
+
 circuit_tones=()
 vce_max=
 for level in $levels; do
   name=model_twotone_m${level#-}
-  level_deck model_twotone "$level"
-  simulate "$name.sp" twotone.dat
-  mv twotone.dat "circuit_twotone_m${level#-}.dat"
+  mv "twotone_m${level#-}.dat" "circuit_twotone_m${level#-}.dat"
   circuit_tones+=("circuit_twotone_m${level#-}.dat")
 
   # largest VCE of Q1, Q2 and Q3 over the run
@@ -106,8 +117,8 @@ simulate model_va_noise.sp model_noise.dat
 model_tones=()
 for level in $levels; do
   level_deck model_va_twotone "$level"
-  simulate "model_va_twotone_m${level#-}.sp" twotone.dat
-  mv twotone.dat "model_twotone_m${level#-}.dat"
+  simulate "model_va_twotone_m${level#-}.sp" "twotone_m${level#-}.dat"
+  mv "twotone_m${level#-}.dat" "model_twotone_m${level#-}.dat"
   model_tones+=("model_twotone_m${level#-}.dat")
 done
 

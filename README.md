@@ -30,9 +30,9 @@ The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF M
 
 | Block | File | Contents |
 |---|---|---|
-| Main stage | `ip/main_stage.spice` | Q1 (npn13G2, Nx 10, 3 mA), its one-emitter reference, Cf |
-| Auxiliary stage | `ip/aux_stage.spice` | Q2 (Nx 6, 2 mA), its reference, Ca |
-| Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 2 mA), its reference with the emitter coil's DC drop, Cx, Cy, base bypass |
+| Main stage | `ip/main_stage.spice` | Q1 (npn13G2, Nx 10, 2.75 mA), its one-emitter reference, Cf |
+| Auxiliary stage | `ip/aux_stage.spice` | Q2 (Nx 6, 1.8 mA), its reference, Ca |
+| Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 1.8 mA), its reference with the emitter coil's DC drop, Cx, Cy, base bypass |
 | Bias | `ip/bias.spice` | MOS mirrors from iref, one PMOS gate node a stage, power-down, test-mode steering |
 | Window comparator | `ip/window_comparator.spice` | sense mirrors and rppd, edge divider, muxes, two-stage comparator |
 | Core | `ip/lna60_core.spice`, `layout/lna60_core.py` | the drawn cell, its schematic and its layout script |
@@ -40,7 +40,8 @@ The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF M
 | Top | `ip/lna60.spice` | core and network |
 | Lines and coils | `ip/tline.spice`, `ip/coil.spice` | lumped RLC ladders with a Q of 15 at 60 GHz |
 | Wire loads | `ip/wire_loads.spice` | estimated wire loads of the five blocks, for the schematic benches only |
-| Sequencer | `rtl/lna60_seq.sv` | self-test sequencer, see `rtl/README.md` |
+| Sequencer | `rtl/lna60_seq.sv`, `flow/` | self-test sequencer, see `rtl/README.md`, and its stock ORFS flow, see `doc/flow.md` |
+| Model | `model/lna60_model.va`, `rfmeasure/model_fit.py` | Verilog-A two-port of the amplifier and its fit, see `doc/model.md` |
 
 ## Ports
 
@@ -137,10 +138,13 @@ The test command is `make test`. It runs the measurement package's tests with py
 | Target | Runs |
 |---|---|
 | `make sparams` | S-parameters from 1 to 120 GHz, `build/results/lna60_CORNER.s2p` |
-| `make noise` | noise figure at 60 GHz, `build/results/noise_CORNER.dat` |
+| `make noise` | noise figure at 60 GHz, noise from 50 to 70 GHz in `build/results/noise_CORNER.dat` |
+| `make model` | the Verilog-A model fitted to the extracted core, `.osdi` and parameters in `build/model` |
 | `make function` | the whole circuit from power-up with a 60 GHz tone |
 | `make testmode` | the seven self-test cases in one session, with the sequencer in Icarus |
 | `make logic` | the sequencer's self-checking testbench |
+| `make flow` | the sequencer through the stock ORFS flow and its gate-level run, in `build/flow` |
+| `make datasheet` | `doc/datasheet.md` and `doc/plots/` from the last sign-off run in `build/signoff` |
 
 These need no corner:
 
@@ -153,4 +157,4 @@ These need no corner:
 | `make crossings` | the shortest bench of each block at the six crossings, recorded in `doc/crossings.md` (not in CI) |
 | `make mismatch` | sparams and noise over 30 mismatch samples at ss_hot (not in CI) |
 
-The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, and a missing via stack at Q2's base, caught by LVS. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
+The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, a missing via stack at Q2's base, caught by LVS, the first output coil entered ten times too large, caught by the model's own gain (row model_gain), and a dropped stage of the cmp synchroniser, caught by the logic bench. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
