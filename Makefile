@@ -113,7 +113,7 @@ signoff: setup rtl schematic layout
 test: pytest signoff
 	$(MAKE) datasheet DATASHEET_OUT=$(BUILD)/datasheet
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@grep -v -e '^#' -e '^$$' signoff/pending || echo "(none)"
 
 # datasheet and its plots from a finished sign-off run, which this target does not start
 SIGNOFF_RUNS ?= $(BUILD)/signoff
