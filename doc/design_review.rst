@@ -105,7 +105,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T3
      - A circuit fault meant to move a figure of the model can fail nothing. model_s21 compares the model with the circuit it was fitted to, so a slip moves both and the error stays near 0. The iip3 row is a stretch row, and stretch rows are left out of fault runs.
      - major
-     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo as 1550 pH, and the model bench then read a model S21 of 5.1 dB at tt and 7.0 dB at ff_cold (the highest of the corners run), with model_s21 still at 0 dB. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.60 dB at tt), which no row holds.
+     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo as 1550 pH, and in the sign-off run in CI the model bench then read a model S21 of 5.1, 4.8, 2.2 and 7.0 dB at tt, ss_cold, ss_hot and ff_cold, with model_s21 still at 0 dB. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.60 dB at tt), which no row holds.
      - row model_gain and its [[fault]] in the sign-off run
    * - T4
      - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
@@ -115,5 +115,5 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T5
      - With the matched output, a single-tone sweep for the model's cubic term cannot stay under the model's vce_max of 1.6 V. Reading 0.1 dB of compression needs about -29 dBm in, which puts Q3's VCE near 1.74 V at ff_cold.
      - minor
-     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. It read 1.28 V at tt and 1.44 V at ff_cold.
+     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the sign-off run in CI it read 1.28, 1.15, 1.12 and 1.44 V at tt, ss_cold, ss_hot and ff_cold.
      - the model bench's two-tone deck (``benches/model_twotone.sp``) and its figure model.vce_max_v at every corner of the sign-off run

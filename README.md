@@ -58,50 +58,59 @@ The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF M
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The table below comes from the CI run of 22 December 2026 on a clean clone, which ended with SIGNOFF PASS on both configurations, and `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted | 15.57 | 15.18 | 12.70 | 17.30 | sparams |
-| | | schematic | 15.21 | 14.82 | 12.33 | 16.94 | sparams_schematic |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.69 | -11.97 | -11.18 | -13.25 | sparams |
-| | | schematic | -12.01 | -14.15 | -13.40 | -11.46 | sparams_schematic |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -14.83 | -11.51 | -10.69 | -10.88 | sparams |
-| | | schematic | -17.40 | -11.74 | -11.26 | -10.46 | sparams_schematic |
-| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.36 | 3.28 | 4.54 | 2.51 | noise |
-| | | schematic | 3.41 | 3.32 | 4.56 | 2.56 | noise_schematic |
-| Least K, 1 to 120 GHz | at least 1 | extracted | 11.13 | 12.60 | 13.18 | 7.69 | sparams |
-| | | schematic | 18.28 | 19.32 | 21.26 | 10.71 | sparams_schematic |
-| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.873 | 0.873 | 0.873 | 0.899 | sparams |
-| | | schematic | 0.873 | 0.873 | 0.873 | 0.875 | sparams_schematic |
-| Tone gain after power-up (dB) | at least 10 | extracted | 15.55 | 15.14 | 12.64 | 17.34 | function |
-| DC power (mW) | at most 18, at tt | extracted | 9.65 | 8.11 | 8.19 | 11.31 | function |
-| DC power budget (mW), stretch | at most 9, at tt | extracted | 9.65, unmet | | | | function |
-| NF at tt (dB), stretch | at most 5 | extracted | 3.36 | | | | noise |
-| Q1's share of output noise | at most 0.35 | schematic | 0.219 | 0.231 | 0.287 | 0.154 | noise_schematic |
-| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.353 | 0.330 | 0.275 | 0.453 | loop |
+| S21 at 60 GHz (dB) | at least 10 | extracted | 15.10 | 14.76 | 12.18 | 16.87 | sparams |
+| | | schematic | 14.74 | 14.40 | 11.83 | 16.50 | sparams_schematic |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.15 | -11.70 | -10.89 | -12.40 | sparams |
+| | | schematic | -11.34 | -13.41 | -12.65 | -10.81 | sparams_schematic |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -14.74 | -11.48 | -10.67 | -10.90 | sparams |
+| | | schematic | -17.40 | -11.77 | -11.30 | -10.47 | sparams_schematic |
+| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.41 | 3.32 | 4.62 | 2.54 | noise |
+| | | schematic | 3.46 | 3.36 | 4.63 | 2.60 | noise_schematic |
+| Least K, 1 to 120 GHz | at least 1 | extracted | 11.20 | 12.74 | 13.40 | 7.93 | sparams |
+| | | schematic | 18.89 | 19.97 | 22.17 | 11.52 | sparams_schematic |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.873 | 0.873 | 0.873 | 0.898 | sparams |
+| | | schematic | 0.873 | 0.873 | 0.873 | 0.873 | sparams_schematic |
+| Tone gain after power-up (dB) | at least 10 | extracted | 15.09 | 14.72 | 12.13 | 16.91 | function |
+| DC power (mW) | at most 18, at tt | extracted | 8.80 | 7.41 | 7.48 | 10.29 | function |
+| DC power budget (mW), stretch | at most 9, at tt | extracted | 8.80 | | | | function |
+| NF at tt (dB), stretch | at most 5 | extracted | 3.41 | | | | noise |
+| Q1's share of output noise | at most 0.35 | schematic | 0.222 | 0.233 | 0.289 | 0.158 | noise_schematic |
+| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.338 | 0.317 | 0.263 | 0.434 | loop |
 | Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
-| Least comparator margin over 30 samples (mV) | | schematic | 20.9 | 24.2 | 23.5 | 17.0 | selftest |
-| Largest bias error against nominal (%) | at most 10 | extracted | 3.58 | 2.75 | 3.15 | 9.43 | core_dc |
+| Least comparator margin over 30 samples (mV) | | schematic | 20.3 | 23.4 | 23.3 | 16.6 | selftest |
+| Largest bias error against nominal (%) | at most 10 | extracted | 3.83 | 1.55 | 1.84 | 9.70 | core_dc |
+| Model S21 against the transistors' at 60 GHz (dB) | at most 1 | model | 0 | 0 | 0 | 0 | model |
+| Model's own S21 at 60 GHz (dB) | at least 10 | model | 15.10 | 14.76 | 12.18 | 16.87 | model |
+| Model IIP3 (dBm), stretch | at least -10 | model | -5.87 | -7.73 | -5.62 | -5.55 | model |
 | Sequencer bench failures | 0 | RTL | 0 | | | | logic |
 | Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
 | Failures with the clock stopped | 0 | RTL | 0 | | | | logic |
+| Sequencer bench failures on the synthesised netlist | 0 | gate level | 0 | | | | flow |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | routed | 5.02 | | | | flow |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | routed | 0.112 | | | | flow |
+| Detailed-route violations | 0 | routed | 0 | | | | flow |
 
-The S22 row and the rows on Q1's noise share, the loop gain and the bias error are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.4% over nominal at 1.32 V. The sense copies agree with the window's centre within 0.33% at every corner, so the self-test's window moves with them.
+The S22 row and the rows on Q1's noise share, the loop gain, the bias error, the model's own S21 and the sequencer on the synthesised netlist are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V. The sense copies agree with the window's centre within 0.31% at every corner, so the self-test's window moves with them.
 
-The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.05 dB at every corner on the extracted core.
+The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.06 dB at every corner on the extracted core.
 
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Q1, Q2, Q3 collector current (mA) | 3.03, 1.99, 2.00 | 2.80, 1.84, 1.92 | 2.80, 1.86, 1.94 | 3.31, 2.16, 2.03 | function |
+| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.82 | 2.55, 1.67, 1.74 | 2.56, 1.69, 1.76 | 3.01, 1.96, 1.85 | function |
 | Largest VCE (V) | 1.23 | 1.10 | 1.09 | 1.37 | function |
-| Input node capacitance, match removed (fF) | 80.5 | 89.4 | 92.2 | 68.0 | loop |
+| Largest VCE in the model's two-tone runs (V) | 1.28 | 1.15 | 1.12 | 1.44 | model |
+| Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.60 | 0.74 | 0.96 | 1.62 | model |
+| Input node capacitance, match removed (fF) | 79.9 | 88.9 | 91.5 | 67.4 | loop |
 
-The crossings that the four corners leave out, and a 30-sample mismatch run at ss_hot, are recorded in `doc/crossings.md`. Every row held at every crossing. Over mismatch S22 is the weak figure, since Q3's current follows the 10% area spread between it and its reference, and 14 of 30 samples read above -10 dB.
+The crossings that the four corners leave out, and a 30-sample mismatch run at ss_hot, are recorded in `doc/crossings.md`. Every row held at every crossing. Over mismatch S22 is the weak figure, since Q3's current follows the 10% area spread between it and its reference, and 11 of 30 samples read above -10 dB.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today that is the power budget (stretch), the Verilog-A model and its row, the sequencer's OpenROAD flow and its three rows, the planted circuit fault that the model must catch, the planted logic fault, and the datasheet.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today the list is empty. The power budget was met by running every stage 9% lower (see `doc/power_budget.md`).
 
 ## Layout
 
@@ -111,7 +120,7 @@ The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's 
 
 Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits 1.55 um from its RF device.
 
-The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 80.5 fF on the extracted core (sign-off run) against 61.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), well inside the input node's budget of 140 fF.
+The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 79.9 fF on the extracted core (sign-off run) against 60.4 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), well inside the input node's budget of 140 fF.
 
 | Net | Extracted (fF) | Of which wires drawn, estimated (fF) | Budget for wiring (fF) |
 |---|---|---|---|
