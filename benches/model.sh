@@ -37,6 +37,14 @@ circuit_deck() {
       -e "s|^\.include ip/lna60_network\.spice$|.include $root/ip/lna60_network.spice|" "$source"
 }
 
+# a line of a deck replaced, failing if the deck no longer has it
+replace_line() {
+  local deck=$1 old=$2 new=$3
+  grep -q -x -F "$old" "$deck" || fail "$deck has no line '$old'"
+  awk -v old="$old" -v new="$new" '$0 == old { print new; next } { print }' "$deck" > "$deck.tmp"
+  mv "$deck.tmp" "$deck"
+}
+
 # deck at one tone level, as NAME_mLEVEL.sp writing twotone_mLEVEL.dat
 level_deck() {
   local name=$1 level=$2
@@ -63,8 +71,12 @@ simulate() {
 }
 
 # transistors: S-parameters, noise and two tones
-circuit_deck model_sparams > model_sparams.sp
-circuit_deck model_noise > model_noise.sp
+# The sign-off decks serve as they are, the S-parameters on a finer grid around 60 GHz.
+circuit_deck sparams > model_sparams.sp
+replace_line model_sparams.sp "sp lin 120 1g 120g" "sp lin 81 50g 70g"
+replace_line model_sparams.sp "wrs2p lna60.s2p" "wrs2p circuit.s2p"
+circuit_deck noise > model_noise.sp
+replace_line model_noise.sp "wrdata noise.dat inoise_spectrum onoise_spectrum" "wrdata circuit_noise.dat inoise_spectrum onoise_spectrum"
 circuit_deck model_twotone > model_twotone.sp
 simulate model_sparams.sp circuit.s2p
 simulate model_noise.sp circuit_noise.dat

@@ -8,7 +8,7 @@ xinv2 sel2b sel2 vdd vss sg13g2_inv_1     ; two gates of load
 xinvhi sel_hib sel_hi vdd vss sg13g2_inv_1     ; two gates of load
 
 * sense diodes and mirrors
-* Every NMOS finger here carries 5 uA, so diodes and mirrors share one density and one VGS.
+* Every NMOS finger here carries 4.5 uA, so diodes and mirrors share one density and one VGS.
 xsdiode1 tst1 tst1 vss vss sg13_lv_nmos w=59u l=8u ng=59     ; 0.268 mA, 59 fingers
 xsdiode2 tst2 tst2 vss vss sg13_lv_nmos w=64u l=8u ng=64     ; 0.291 mA, 64 fingers
 xsdiode3 tst3 tst3 vss vss sg13_lv_nmos w=49u l=8u ng=49     ; 0.223 mA, 49 fingers

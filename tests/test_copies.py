@@ -49,8 +49,6 @@ def test_selftest_holds_the_core_as_drawn():
 @pytest.mark.parametrize("deck, renamed", [
     ("sparams.sp", {"iref": "irefpin"}),
     ("noise.sp", {"iref": "irefpin"}),
-    ("model_sparams.sp", {"iref": "irefpin"}),
-    ("model_noise.sp", {"iref": "irefpin"}),
     ("model_twotone.sp", {"iref": "irefpin"}),
     ("function.sp", {"iref": "irefpin"}),
     ("loop.sp", {}),

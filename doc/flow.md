@@ -38,8 +38,8 @@ The slack of each corner is written by `flow/corner_slack.tcl` at the end of the
 
 The synthesised netlist (`1_2_yosys.v`) runs in Icarus with the same testbench as the RTL, through `bash benches/logic.sh --netlist FILE --prefix gate_`. Icarus does not accept the specify blocks of the kit's cell models (it reports `ifnone` on edge-sensitive paths as unsupported), so `logic.sh` simulates a copy without them, in its own work folder. The flip-flop models read D, CLK and RESET_B through the `delayed_*` nets of their timing checks, and in the copy these nets are tied to the ports.
 
-In a netlist, sel and sel_hi come from separate flip-flops, which Icarus switches in separate delta cycles of one time step. The testbench's selection monitor therefore records a selection 1 ns after a change. Before this, the monitor counted the intermediate value, for example sel 001 with sel_hi already low, as an extra selection, and each test reported 9 selections instead of 6. All other checks passed on the netlist.
+In a netlist, sel and sel_hi come from separate flip-flops, which Icarus switches in separate delta cycles of one time step. The testbench's selection monitor therefore records a selection 1 ns after a change. Before this, the monitor counted the intermediate value, for example sel 001 with sel_hi already low, as an extra selection, and each test reported 9 selections instead of 6 (a run of `bash flow/run.sh` while the flow was built, RTL testbench unchanged). All other checks passed on the netlist.
 
 ## Planted fault
 
-`tests/faults/cmp_synchroniser_stage_dropped.patch` removes the second flip-flop of the cmp synchroniser. Each verdict then comes from the first cycle of the next selection. The logic bench reports 6 failures with it (the three 65 percent cases, each with a wrong pass and a wrong held verdict), and none without it.
+`tests/faults/cmp_synchroniser_stage_dropped.patch` removes the second flip-flop of the cmp synchroniser. Each verdict then comes from the first cycle of the next selection. In the sign-off run's fault check (CI, 22 December 2026) the logic bench reported 6 failures with it, from the three 65 percent cases, each with a wrong pass and a wrong held verdict. Without it the same run reported none.
