@@ -97,9 +97,19 @@ crossings: setup rtl schematic layout
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings missed:$$missed"; exit 1; fi
 
-# sparams and noise over 30 mismatch samples at ss_hot, on the extracted core, outside CI
+# sparams and noise over 30 mismatch samples at the two passive crossings, which the sign-off
+# rows over mismatch leave out, on the extracted core, outside CI
+MISMATCH_CROSSINGS := ss_hot_bcs ff_cold_wcs
 mismatch: setup layout
-	signoff sim crossings/lna60_mismatch.toml sparams noise --corner ss_hot -j $$(nproc) --out $(BUILD)/mismatch
+	@for corner in $(MISMATCH_CROSSINGS); do \
+	  signoff sim $(CROSSINGS_CONFIG) sparams noise --corner $$corner --samples 30 -j $$(nproc) --out $(BUILD)/mismatch/$$corner || exit 1; \
+	done
+
+# Q3's current with every coil's DC resistance at a quarter and at four times its value,
+# at the four sign-off corners on the extracted core, outside CI
+.PHONY: coil-metal
+coil-metal: setup layout
+	signoff sim crossings/lna60_metal.toml coil_metal -j 4 --out $(BUILD)/coil_metal
 
 # the whole check, as CI runs it
 pytest: setup

@@ -28,9 +28,9 @@ xunit unit vss vss rppd w=2u l=5.9u
 .control
 * normal mode: RF collector currents, read in the coils outside the core
 op
-let ic_q1_ma = -1000*i(l.xnetwork.xlx.ls)
-let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
-let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
+let ic_q1_ma = -1000*i(l.xnetwork.xlx.xwinding.louter)
+let ic_q2_ma = -1000*i(l.xnetwork.xly.xwinding.louter)
+let ic_q3_ma = -1000*i(l.xnetwork.xlo.xwinding.louter)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
 * test mode: each leg feeds its sense diode, and the comparator runs

@@ -35,7 +35,7 @@ xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 
 * collector currents in the collector coils, outside the core
 .save v(emf) v(rfout) v(supply) i(vsupply) v(x) v(y) v(vce3)
-.save l.xnetwork.xlx.ls#branch l.xnetwork.xly.ls#branch l.xnetwork.xlo.ls#branch
+.save l.xnetwork.xlx.xwinding.louter#branch l.xnetwork.xly.xwinding.louter#branch l.xnetwork.xlo.xwinding.louter#branch
 
 * Trap integration for this deck alone, since gear damps the 60 GHz tanks and
 * read the tone 0.35 dB under S21. The wake runs at up to 1 ns a step, and
@@ -55,9 +55,9 @@ let tfrom = time[0]
 * DC power and stage currents over the saved half nanosecond
 meas tran isupply avg i(vsupply) from=$&tfrom to=$&tend
 meas tran vsource avg v(supply) from=$&tfrom to=$&tend
-meas tran iq1 avg i(l.xnetwork.xlx.ls) from=$&tfrom to=$&tend
-meas tran iq2 avg i(l.xnetwork.xly.ls) from=$&tfrom to=$&tend
-meas tran iq3 avg i(l.xnetwork.xlo.ls) from=$&tfrom to=$&tend
+meas tran iq1 avg i(l.xnetwork.xlx.xwinding.louter) from=$&tfrom to=$&tend
+meas tran iq2 avg i(l.xnetwork.xly.xwinding.louter) from=$&tfrom to=$&tend
+meas tran iq3 avg i(l.xnetwork.xlo.xwinding.louter) from=$&tfrom to=$&tend
 let pdc_mw = -isupply*vsource*1000
 let ic_q1_ma = -iq1*1000
 let ic_q2_ma = -iq2*1000

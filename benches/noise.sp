@@ -31,9 +31,9 @@ xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 .control
 op
 * collector currents, read in the collector coils outside the core
-let ic_q1_ma = -1000*i(l.xnetwork.xlx.ls)
-let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
-let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
+let ic_q1_ma = -1000*i(l.xnetwork.xlx.xwinding.louter)
+let ic_q2_ma = -1000*i(l.xnetwork.xly.xwinding.louter)
+let ic_q3_ma = -1000*i(l.xnetwork.xlo.xwinding.louter)
 print ic_q1_ma ic_q2_ma ic_q3_ma
 
 * 50 to 70 GHz in 1 GHz steps for the datasheet's plot. The post script needs a point at

@@ -1,4 +1,4 @@
-* sparams: lna60 S-parameters from 1 to 120 GHz between 50 ohm ports
+* sparams: lna60 S-parameters from 1 to 200 GHz between 50 ohm ports
 .include ip/lna60_core.spice
 .include ip/lna60_network.spice
 
@@ -28,11 +28,11 @@ xnetwork vdd vss rfin rfout in fb x y xs s o lna60_network
 .control
 op
 * collector currents, read in the collector coils outside the core
-let ic_q1_ma = -1000*i(l.xnetwork.xlx.ls)
-let ic_q2_ma = -1000*i(l.xnetwork.xly.ls)
-let ic_q3_ma = -1000*i(l.xnetwork.xlo.ls)
+let ic_q1_ma = -1000*i(l.xnetwork.xlx.xwinding.louter)
+let ic_q2_ma = -1000*i(l.xnetwork.xly.xwinding.louter)
+let ic_q3_ma = -1000*i(l.xnetwork.xlo.xwinding.louter)
 print ic_q1_ma ic_q2_ma ic_q3_ma
-sp lin 120 1g 120g
+sp lin 200 1g 200g
 wrs2p lna60.s2p
 .endc
 

@@ -1,4 +1,4 @@
-"""S21, S11, S22, K and |Delta| of lna60.s2p in the run folder."""
+"""S21, S11, S22, K and |Delta| of lna60.s2p in the run folder, K also below and above the rows' band."""
 
 from .report import main_guard, run_folder
 from .touchstone import read_two_port
@@ -14,6 +14,9 @@ def measure(path):
         "s22_max_db": s22_max_db(frequency, s, 57e9, 64e9),
         "k_min": k_min(frequency, s, 1e9, 120e9),
         "delta_max": delta_max(frequency, s, 1e9, 120e9),
+        "k_min_low": k_min(frequency, s, 1e9, 10e9),
+        "k_min_high": k_min(frequency, s, 120e9, 200e9),
+        "delta_max_high": delta_max(frequency, s, 120e9, 200e9),
     }
 
 
