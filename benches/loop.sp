@@ -1,4 +1,4 @@
-* loop: the main stage's A, b and loop gain A b, and the input node's capacitance, at 60 GHz
+* loop: the main stage's A, b, A b and input capacitance at 60 GHz, and its return ratio from 1 to 200 GHz
 .include ip/lna60_core.spice
 .include ip/lna60_network.spice
 
@@ -21,8 +21,12 @@ iprobe 0 in dc 0 ac 0
 
 * the core and its network, with the input match opened by vmatch
 xcore vdd vss iref pd test_en sel0 sel1 sel2 sel_hi cmp in fb x y xs s o lna60_core
-xnetwork vdd vss rfin rfout match fb x y xs s o lna60_network
+xnetwork vdd vss rfin rfout match fbline x y xs s o lna60_network
 vmatch match in dc 0
+
+* loop break at fb: series voltage and shunt current injection, both idle until the sweep
+vloop fb fbline dc 0 ac 0
+iloop 0 fbline dc 0 ac 0
 
 .control
 * A from the source, v(x) = -A v(in)
@@ -49,6 +53,25 @@ let b_deg = 180/pi*cph(ac2.b)
 let ab_mag = abs(ac2.loop)
 let ab_deg = 180/pi*cph(ac2.loop)
 print a_mag b_mag b_deg ab_mag ab_deg cin_ff
+
+* return ratio, voltage injection then current injection
+alter iprobe acmag=0
+alter vloop acmag=1
+ac lin 200 1g 200g
+alter vloop acmag=0
+alter iloop acmag=1
+ac lin 200 1g 200g
+
+* rfmeasure.loop_report forms T from these, for a unit injection in each sweep
+let vfb_re = real(ac4.v(fb))
+let vfb_im = imag(ac4.v(fb))
+let vline_re = real(ac4.v(fbline))
+let vline_im = imag(ac4.v(fbline))
+let iloop_re = real(ac5.i(vloop))
+let iloop_im = imag(ac5.i(vloop))
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat vfb_re vfb_im vline_re vline_im iloop_re iloop_im
 quit
 .endc
 .end

@@ -19,11 +19,12 @@ def cases():
 def run_ngspice(tmp_path):
     """Run a deck from tests/cases in a fresh folder, with one thread."""
 
-    def run(deck, loss_db):
-        folder = tmp_path / f"{Path(deck).stem}_{loss_db:g}"
+    def run(deck, loss_db=None):
+        folder = tmp_path / Path(deck).stem if loss_db is None else tmp_path / f"{Path(deck).stem}_{loss_db:g}"
         folder.mkdir()
         shutil.copy(CASES / deck, folder)
-        (folder / "loss.inc").write_text(f".param loss_db={loss_db}\n")
+        if loss_db is not None:
+            (folder / "loss.inc").write_text(f".param loss_db={loss_db}\n")
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
         assert result.returncode == 0, result.stdout + result.stderr

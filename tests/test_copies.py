@@ -51,6 +51,7 @@ def test_selftest_holds_the_core_as_drawn():
     ("noise.sp", {"iref": "irefpin"}),
     ("model_twotone.sp", {"iref": "irefpin"}),
     ("function.sp", {"iref": "irefpin"}),
+    ("quiet.sp", {"iref": "irefpin"}),
     ("loop.sp", {}),
 ])
 def test_deck_wires_core_and_network_as_the_top(deck, renamed):
@@ -61,6 +62,8 @@ def test_deck_wires_core_and_network_as_the_top(deck, renamed):
         wanted = [renamed.get(node, node) for node in top[name][0]]
         nodes = found[name][0]
         if deck == "loop.sp" and name == "xnetwork":
-            # the loop bench opens the input match with vmatch between match and in
-            nodes = ["in" if node == "match" else node for node in nodes]
+            # the loop bench opens the input match with vmatch between match and in,
+            # and breaks the feedback with vloop between fbline and fb
+            opened = {"match": "in", "fbline": "fb"}
+            nodes = [opened.get(node, node) for node in nodes]
         assert nodes == wanted, f"{deck}: {name} is wired {nodes}, the top wires {wanted}"

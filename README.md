@@ -98,6 +98,8 @@ The S22 row and the rows on Q1's noise share, the loop gain, the bias error, the
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.06 dB at every corner on the extracted core.
 
+Two rows of the project's own look for instability above the band, and they are newer than the CI run in the table. The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). Row loop_gain_margin asks for at least 6 dB of gain margin wherever the phase of T crosses -180 degrees. At tt on the extracted core it crosses once, near 104 GHz, with 6.2 dB. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. Row quiet asks the ringing to fall by at least 40 dB from just after the kicks to the last 0.5 ns. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. With a -150 ohm resistor across o the bench oscillates near 57 GHz and reads -6.5 dB.
+
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
