@@ -2,7 +2,7 @@
 .subckt aux_stage in y ref vss
 
 * input coupling
-xca in base cap_cmim w=14u l=14u     ; 294 fF, passes 85% of v(in)
+xca in base vss cap_rfcmim w=14u l=14u wfeed=14u     ; 294 fF, passes 85% of v(in), full-width feed
 
 * RF device
 xq2 y base vss vss npn13G2 Nx=6     ; 1.8 mA at 0.3 mA an emitter

@@ -10,5 +10,5 @@ xqref ref bref vss vss npn13G2 Nx=1     ; RF device's current density
 xrref ref bref vss rppd w=0.5u l=78.5u     ; 40 kohm, ten times the feed
 
 * feedback DC block
-xcf in fb cap_cmim w=12u l=12u     ; 216 fF, under 13 ohm at 60 GHz
+xcf in fb vss cap_rfcmim w=12u l=12u wfeed=12u     ; 216 fF, under 13 ohm at 60 GHz, full-width feed
 .ends main_stage

@@ -2,16 +2,26 @@
 .subckt sum_stage xs y s o ref vss
 
 * DC blocks into the summing node
-xcx xs s cap_cmim w=14u l=14u     ; 294 fF, x branch stays inductive
-xcy y s cap_cmim w=14u l=14u     ; 294 fF
+xcx xs s vss cap_rfcmim w=14u l=14u wfeed=14u     ; 294 fF, x branch stays inductive, full-width feed
+xcy y s vss cap_rfcmim w=14u l=14u wfeed=14u     ; 294 fF
 
 * RF device
 xq3 o base s vss npn13G2 Nx=8     ; 1.8 mA at 0.23 mA an emitter
 xfeed ref base vss rppd w=0.5u l=1.69u     ; 1 kohm
-xbypass base vss cap_cmim w=26u l=26u     ; 1 pF, base grounded at 60 GHz
+
+* base bypass, 1 pF in all
+* Eight small caps, each with its own via stacks, resonate above 150 GHz, where a single 1 pF cap resonates near 39 GHz.
+xbypass1 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u     ; 125 fF
+xbypass2 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass3 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass4 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass5 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass6 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass7 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
+xbypass8 base vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 
 * one-emitter reference
 xqref ref bref eref vss npn13G2 Nx=1     ; RF device's current density
 xrref ref bref vss rppd w=0.5u l=15.48u     ; 8 kohm, eight times the feed
-xrem eref vss vss rppd w=10u l=2.83u     ; 80 ohm, eight times the 400 pH emitter coil's 10 ohm
+xrem eref vss vss rppd w=10u l=8.05u     ; 216 ohm, about 50 mV at the reference's current
 .ends sum_stage

@@ -9,18 +9,22 @@ GRID = 0.005
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # cut size, space and enclosure
-CUT_RULES = [(0.19, 0.29, 0.05)] * 4 + [(0.42, 0.42, 0.42)]
+CUT_RULES = [(0.19, 0.29, 0.05)] * 4 + [(0.42, 0.42, 0.42), (0.9, 1.06, 0.5)]
 MIN_AREA = 0.16
 
 STDCELL_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 SUPPLIES = ("vdd", "vss")
-WIDTH = 172.0
+WIDTH = 208.0
+
+# The RF devices and their bias sit this far above the ground bus, leaving room for the bypass block.
+LIFT = 28.0
 
 
 def snap(value):
@@ -79,9 +83,9 @@ class Sheet:
         centre = pya.DBox(*box).center()
         self.cell.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, centre.x, centre.y))
 
-    def pcell(self, name, params, x, y):
+    def pcell(self, name, params, x, y, turn=0, mirror=False):
         variant = self.layout.create_cell(name, "SG13_dev", params)
-        trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
+        trans = pya.DCplxTrans(1, turn, mirror, snap(x), snap(y))
         self.cell.insert(pya.DCellInstArray(variant.cell_index(), trans))
         return variant, trans
 
@@ -521,11 +525,28 @@ class Hbt:
         return comb
 
 
-def mim(sheet, x, y, width, length):
-    """A kit cap_cmim with its lower left MIM corner at x, y: (MIM box, Metal5 plate, TopMetal1 plate)."""
-    sheet.pcell("cmim", {"w": f"{width:.6g}u", "l": f"{length:.6g}u"}, x, y)
-    return ((x, y, x + width, y + length), (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6),
-            (x + 0.33, y + 0.33, x + width - 0.33, y + length - 0.33))
+class RfMim:
+    """A kit cap_rfcmim with a square plate, placed by the lower left corner of its ground frame.
+    Its boxes (frame, PLUS pin on TopMetal1, MINUS pin on Metal5) are in the cell's coordinates."""
+
+    RING = 5.6
+
+    def __init__(self, sheet, x, y, width, feed, turn=0, mirror=False):
+        params = {"w": f"{width:.6g}u", "l": f"{width:.6g}u", "wfeed": f"{feed:.6g}u"}
+        offset = (width - feed) / 2
+        outer = width + self.RING
+        local = {
+            "frame": (-self.RING, -self.RING, outer, outer),
+            "plus": (-self.RING, offset, -self.RING + 2.0, offset + feed),
+            "minus": (outer - 2.0, offset, outer, offset + feed),
+        }
+        turned = pya.DCplxTrans(1, turn, mirror, 0, 0)
+        boxes = {name: pya.DBox(*box).transformed(turned) for name, box in local.items()}
+        shift = pya.DVector(x - boxes["frame"].left, y - boxes["frame"].bottom)
+        sheet.pcell("rfcmim", params, shift.x, shift.y, turn, mirror)
+        for name, box in boxes.items():
+            moved = box.moved(shift)
+            setattr(self, name, tuple(snap(value) for value in (moved.left, moved.bottom, moved.right, moved.top)))
 
 
 def rppd(sheet, x, y, width, length):
@@ -569,9 +590,10 @@ def stage_bias(sheet, reference, feed_x, base_top, chain_x, chain_length, bottom
 
 def radio_row(sheet, bottom, width):
     """Returns where each reference node waits for its Metal4 spine, as (x, y)."""
-    yh, north = bottom + 40.0, bottom + 48.0
-    low_in, high_in = bottom + 34.6, bottom + 36.24
-    ref_level = bottom + 24.0
+    base = bottom + LIFT
+    yh, north = base + 40.0, base + 52.65
+    low_in, high_in = base + 34.6, base + 36.24
+    ref_level = base + 24.0
     landings = {}
 
     # ground bus with its substrate tie
@@ -585,13 +607,14 @@ def radio_row(sheet, bottom, width):
         sheet.via(1, 2, x1, bottom + 2.8, x2, top)
         sheet.metal(2, x1, bottom + 0.5, x2, top)
 
-    # main stage
-    cf = mim(sheet, 1.5, bottom + 35.0, 12.0, 12.0)
-    sheet.metal(5, 0.0, bottom + 40.0, cf[1][0] + 0.5, bottom + 44.0)
-    sheet.label(5, "fb", (0.0, bottom + 40.0, 0.6, bottom + 44.0))
-    q1 = Hbt(sheet, 20.15, yh, 10)
-    qref1 = Hbt(sheet, 44.65, yh, 1)
-    column(14.6, q1.left + 0.5)
+    # Main stage, Cf hung under the input line with its feed on it. The frame sits 0.05 um in from
+    # the west edge, because its pSD ring reaches 0.03 um past the frame.
+    cf = RfMim(sheet, 0.05, high_in - 23.2, 12.0, 12.0, turn=270)
+    sheet.metal(5, 0.0, cf.minus[1], cf.minus[2], cf.minus[3])
+    sheet.label(5, "fb", (0.0, cf.minus[1], 0.6, cf.minus[3]))
+    q1 = Hbt(sheet, cf.frame[2] + 6.05, yh, 10)
+    qref1 = Hbt(sheet, q1.right + 4.7, yh, 1)
+    column(cf.frame[2], q1.left + 0.5)
     column(q1.right - 0.5, qref1.left + 0.5)
     column(qref1.right - 0.5, qref1.right + 1.7)
     for device in (q1, qref1):
@@ -603,49 +626,47 @@ def radio_row(sheet, bottom, width):
     comb = q1.base_comb()
     sheet.via(2, 6, q1.centre - 1.0, low_in, q1.centre + 1.0, comb[3])
 
-    stage_bias(sheet, qref1, q1.right - 4.0, comb[3], 50.0, 78.5, bottom, ref_level)
+    stage_bias(sheet, qref1, q1.right - 4.0, comb[3], qref1.right + 2.2, 78.5, base, ref_level)
     landings["ref1"] = (q1.right + 0.75, ref_level)
 
     # input line
-    anchor = width - 107.3
-    ca = mim(sheet, anchor, bottom + 33.0, 14.0, 14.0)
-    sheet.metal(6, 0.0, low_in, ca[2][0] + 1.5, high_in)
+    ca = RfMim(sheet, qref1.right + 7.7, base + 27.4, 14.0, 14.0)
+    sheet.metal(6, 0.0, low_in, ca.plus[2], high_in)
     sheet.label(6, "in", (0.0, low_in, 1.64, high_in))
 
     # aux stage
-    q2 = Hbt(sheet, width - 87.05, yh, 6)
-    qref2 = Hbt(sheet, width - 69.95, yh, 1)
-    column(ca[1][2] + 0.5, q2.left + 0.5)
+    q2 = Hbt(sheet, ca.frame[2] + 6.15, yh, 6)
+    qref2 = Hbt(sheet, q2.right + 4.7, yh, 1)
+    column(ca.frame[2], q2.left + 0.5)
     column(q2.right - 0.5, qref2.left + 0.5)
     column(qref2.right - 0.5, qref2.right + 1.7)
     for device in (q2, qref2):
         sheet.metal(2, device.left, device.emitter[1], device.right, device.emitter[3])
 
     comb = q2.base_comb()
-    sheet.via(2, 5, comb[0], bottom + 35.0, comb[0] + 2.0, comb[3])
-    sheet.metal(5, ca[1][2] - 0.5, bottom + 35.0, comb[0] + 2.0, bottom + 37.0)
+    sheet.via(2, 5, comb[0], base + 35.0, comb[0] + 2.0, comb[3])
+    sheet.metal(5, ca.minus[0], base + 35.0, comb[0] + 2.0, base + 37.0)
 
-    stage_bias(sheet, qref2, comb[2] - 1.5, comb[3], qref2.right + 2.3, 47.0, bottom, ref_level)
+    stage_bias(sheet, qref2, comb[2] - 1.5, comb[3], qref2.right + 2.3, 47.0, base, ref_level)
     landings["ref2"] = (q2.right + 0.75, ref_level)
 
-    # summing caps and north pins
-    cy = mim(sheet, width - 63.7, bottom + 33.0, 14.0, 14.0)
-    cx = mim(sheet, width - 47.1, bottom + 33.0, 14.0, 14.0)
-    sheet.metal(5, cy[1][2] - 0.5, cy[1][1], cx[1][0] + 0.5, cy[1][3])
+    # summing caps, mirrored so that their lower plates meet between them
+    cy = RfMim(sheet, qref2.right + 7.8, base + 27.4, 14.0, 14.0)
+    cx = RfMim(sheet, cy.frame[2], base + 27.4, 14.0, 14.0, turn=180, mirror=True)
+    sheet.metal(1, qref2.right + 1.7, yh, cy.frame[0], yh + 1.0)  # frames to ground
     stack = q2.collector_exit(6, 2.0)
-    sheet.metal(6, q2.centre - 1.0, bottom + 44.6, cy[2][0] + 1.5, bottom + 46.24)
-    sheet.metal(6, q2.centre - 1.0, bottom + 44.6, q2.centre + 1.0, north)
+    sheet.metal(6, q2.centre - 1.0, base + 44.6, cy.plus[2], base + 46.24)
+    sheet.metal(6, q2.centre - 1.0, base + 44.6, q2.centre + 1.0, north)
     sheet.label(6, "y", (q2.centre - 1.0, north - 1.64, q2.centre + 1.0, north))
-    centre = (cx[2][0] + cx[2][2]) / 2
-    sheet.metal(6, centre - 1.0, cx[2][3] - 1.0, centre + 1.0, north)
-    sheet.label(6, "xs", (centre - 1.0, north - 1.64, centre + 1.0, north))
+    sheet.metal(6, cx.plus[0], cx.plus[3], cx.plus[2], north)
+    sheet.label(6, "xs", (cx.plus[0], north - 1.64, cx.plus[2], north))
 
     # summing stage
     q3 = Hbt(sheet, width - 18.6, yh, 8)
     qref3 = Hbt(sheet, width - 26.45, yh, 1)
-    sheet.metal(1, qref3.right - 0.5, bottom + 0.5, q3.left + 0.5, yh + 3.58)
-    bypass = mim(sheet, width - 27.1, bottom + 4.0, 26.0, 26.0)
-    sheet.via(1, 5, qref3.right - 0.3, bottom + 10.0, q3.left + 0.3, bottom + 12.0)
+    assert qref3.left >= cx.frame[2] + 0.5, qref3.left
+    block_top = bottom + 2.5 + 2 * 20.4
+    sheet.metal(1, qref3.right - 0.5, block_top - 2.0, q3.left + 0.5, yh + 3.58)
 
     stack = q3.collector_exit(5, 3.0)
     sheet.metal(5, stack[0], stack[1], width, stack[3])
@@ -654,16 +675,17 @@ def radio_row(sheet, bottom, width):
     sheet.metal(2, qref3.right, emitter[1], width, emitter[3])
     sheet.label(2, "s", (width - 0.6, emitter[1], width, emitter[3]))
     sheet.via(2, 4, qref3.right + 0.1, emitter[1], q3.left - 0.1, emitter[3])
-    sheet.metal(4, cx[1][2] - 1.5, emitter[1], q3.left - 0.1, emitter[3])
-    sheet.via(4, 5, cx[1][2] - 1.5, emitter[1], cx[1][2] - 0.2, emitter[3])
+    joint = cy.minus[2]
+    sheet.metal(4, joint - 1.5, emitter[1], q3.left - 0.1, emitter[3])
+    sheet.via(4, 5, joint - 1.5, emitter[1], joint + 1.5, emitter[3])
 
     comb = q3.base_comb()
-    sheet.via(2, 6, q3.centre - 1.0, bottom + 33.0, q3.centre + 1.0, comb[3])
-    sheet.metal(6, q3.centre - 1.0, bypass[2][3] - 1.0, q3.centre + 1.0, bottom + 33.0)
+    sheet.via(2, 7, q3.centre - 1.2, base + 33.0, q3.centre + 1.2, comb[3])
+    comb_top = comb[3]
 
-    third = bottom + 32.45
+    third = base + 32.45
     feed_x = comb[0] + 0.3
-    lower, upper = rppd(sheet, feed_x, bottom + 33.28, 0.5, 1.69)
+    lower, upper = rppd(sheet, feed_x, base + 33.28, 0.5, 1.69)
     sheet.via(1, 2, upper[0], upper[1], upper[2], upper[3])
     sheet.metal(2, upper[0], upper[1], upper[2], comb[3])
     sheet.via(1, 3, lower[0], lower[1], lower[2], lower[3])
@@ -678,14 +700,34 @@ def radio_row(sheet, bottom, width):
     comb = qref3.base_comb()
     sheet.via(1, 2, last[0], last[1], last[2], last[3])
     sheet.metal(2, last[0], last[1], last[2], comb[3])
-    landings["ref3"] = (width - 30.3, third)
+
+    # ref3 comes up west of the bypass block and runs east above it
+    spine, level = width - 83.4, block_top + 1.3
+    sheet.metal(3, spine - 0.25, level - 0.25, width - 30.3, level + 0.25)
+    sheet.metal(3, width - 30.8, level - 0.25, width - 30.3, third)
+    landings["ref3"] = (spine, level)
 
     # reference emitter resistor
-    lower, upper = rppd(sheet, width - 42.0, bottom + 20.0, 10.0, 2.83)
-    sheet.metal(2, width - 32.8, qref3.emitter[1], qref3.emitter[2], qref3.emitter[3])
-    sheet.via(1, 2, width - 32.8, upper[1], width - 32.3, upper[3])
-    sheet.metal(2, width - 32.8, upper[1], width - 32.3, qref3.emitter[3])
-    sheet.metal(1, lower[0], bottom + 0.5, lower[0] + 1.0, lower[3])
+    left = qref3.left - 12.4
+    lower, upper = rppd(sheet, left, base + 16.5, 10.0, 8.05)
+    tap = left + 9.2
+    sheet.metal(2, tap, qref3.emitter[1], qref3.emitter[2], qref3.emitter[3])
+    sheet.via(1, 2, tap, upper[1], tap + 0.5, upper[3])
+    sheet.metal(2, tap, upper[1], tap + 0.5, qref3.emitter[3])
+    sheet.metal(1, lower[0], block_top - 1.0, lower[0] + 1.0, lower[3])
+
+    # Base bypass: two rows of four under Q3, every PLUS feed up to a TopMetal2 plane that drops
+    # onto the comb, every MINUS feed down to its own frame. The PCell leaves a gap in the frame
+    # under MINUS, which the stack's Metal1 fills.
+    west = width - 0.5 - 4 * 20.4
+    for row in range(2):
+        for index in range(4):
+            cap = RfMim(sheet, west + 20.4 * index, bottom + 2.5 + 20.4 * row, 9.2, 8.0, turn=270)
+            sheet.via(1, 5, *cap.minus)
+            x1, y1, x2, y2 = cap.plus
+            sheet.cuts("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, 0.9, 1.06)
+    sheet.metal(7, west, bottom + 2.5 + 18.4, width - 0.5, block_top)
+    sheet.metal(7, q3.centre - 6.0, block_top - 1.0, q3.centre + 6.0, comb_top)
     return landings
 
 
@@ -714,7 +756,7 @@ def build(path):
 
     # low-frequency area
     width = WIDTH
-    spines = {"ref1": 40.7, "ref2": width - 73.9, "ref3": width - 30.3}
+    spines = {"ref1": 49.85, "ref2": 109.15, "ref3": width - 83.4}
     column = Column(sheet, inverter_cell, low_frequency_rows(), LOW_PINS, spines)
     bottom = column.build(1.0) + 1.0
     assert column.right <= width, column.right

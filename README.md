@@ -32,7 +32,7 @@ The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF M
 |---|---|---|
 | Main stage | `ip/main_stage.spice` | Q1 (npn13G2, Nx 10, 2.75 mA), its one-emitter reference, Cf |
 | Auxiliary stage | `ip/aux_stage.spice` | Q2 (Nx 6, 1.8 mA), its reference, Ca |
-| Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 1.8 mA), its reference with the emitter coil's DC drop, Cx, Cy, base bypass |
+| Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 1.8 mA), its reference with a 216 ohm emitter rppd, Cx, Cy, base bypass of eight MIMs |
 | Bias | `ip/bias.spice` | MOS mirrors from iref, one PMOS gate node a stage, power-down, test-mode steering |
 | Window comparator | `ip/window_comparator.spice` | sense mirrors and rppd, edge divider, muxes, two-stage comparator |
 | Core | `ip/lna60_core.spice`, `layout/lna60_core.py` | the drawn cell, its schematic and its layout script |
@@ -114,7 +114,7 @@ Every figure not yet met, and every part of the specification not yet built, sta
 
 ## Layout
 
-The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 172 um by 388 um (66,683 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
+The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 208 um by 420 um (87,431 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane that drops onto Q3's base comb, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
 
 ![lna60_core](doc/layout.png)
 
