@@ -36,8 +36,10 @@ bvce3 vce3 0 v=v(o)-v(s)
 
 * Trap integration, since gear damps the 60 GHz tanks. trtol=1000 holds the step at
 * tstep, so all periods are sampled alike. With reltol=1e-6 the solver's own error lies
-* 40 dB under IM3 at -45 dBm, where 1e-5 moved IIP3 by 0.25 dB.
-.option method=trap trtol=1000 reltol=1e-6 vntol=1e-9 abstol=1e-15
+* 40 dB under IM3 at -45 dBm, where 1e-5 moved IIP3 by 0.25 dB. vntol=1e-9 and
+* abstol=1e-15 stopped the first timepoint at ss_hot, and 1e-8 and 1e-14 still lie
+* about 70 dB under IM3.
+.option method=trap trtol=1000 reltol=1e-6 vntol=1e-8 abstol=1e-14
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -14,7 +14,7 @@ nlna rfin rfout 0 lna60_fitted
 .save v(emf) v(rfout)
 
 * the transistors' run's integration, steps and tolerances
-.option method=trap trtol=1000 reltol=1e-6 vntol=1e-9 abstol=1e-15
+.option method=trap trtol=1000 reltol=1e-6 vntol=1e-8 abstol=1e-14
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -1,6 +1,7 @@
 """Fit of the lna60 Verilog-A model to the transistor runs, and the model's own figures."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -279,13 +280,29 @@ def report(folder, twotone):
     if band.sum() < 2:
         raise MeasurementError(f"{folder / 'circuit.s2p'}: too few points from 57 to 64 GHz")
     drift = [abs(s21_db(model.f, model.s, f) - s21_db(circuit.f, circuit.s, f)) for f in circuit.f[band]]
-    return {
+    figures = {
         "s21_db": gain,
         "s21_error_db": abs(gain - s21_db(circuit.f, circuit.s, CENTRE)),
         "s21_band_error_db": max(drift),
         "nf_db": nf_db_at_centre(frequency, factor),
-        "iip3_dbm": iip3_dbm([folder / name for name in twotone]),
     }
+    figures.update(model_intercept([folder / name for name in twotone]))
+    return figures
+
+
+def model_intercept(paths):
+    """The model's IIP3, where its own two-tone runs show a low-level cubic.
+
+    A fitted two-port can be unstable in a transient though its AC figures are
+    right, and its output then grows without bound. Such runs give no IIP3, and
+    the reason goes to stderr, so the iip3 row reads as not measured.
+    """
+    try:
+        im3_slope(paths)
+    except MeasurementError as error:
+        print(f"model_fit: no model IIP3: {error}", file=sys.stderr)
+        return {}
+    return {"iip3_dbm": iip3_dbm(paths)}
 
 
 def main():

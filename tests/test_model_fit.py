@@ -12,7 +12,8 @@ from conftest import ROOT, figures
 from rfmeasure import MeasurementError
 from rfmeasure.model_fit import (
     BOLTZMANN, PORT_RESISTANCE, REFERENCE_TEMPERATURE, TONES, admittance_to_s, fit_cubic, fit_linear,
-    fit_noise, iip3_dbm, im3_slope, model_admittance, noise_factor, noise_factor_of_run, write_parameters,
+    fit_noise, iip3_dbm, im3_slope, model_admittance, model_intercept, noise_factor, noise_factor_of_run,
+    write_parameters,
 )
 
 KNOWN = {
@@ -226,3 +227,17 @@ def test_report_command_on_the_model(model_runs):
     assert values["s21_db"] == pytest.approx(20 * np.log10(abs(admittance_to_s(model_admittance(KNOWN, [60e9]))[0, 1, 0])), abs=0.01)
     assert values["s21_error_db"] > 1
     assert np.isfinite(values["nf_db"]) and np.isfinite(values["iip3_dbm"])
+
+
+def test_diverging_model_run_gives_no_intercept(records, tmp_path, capsys):
+    """An output that grows through the record is no low-level cubic, so no IIP3 is printed."""
+    assert "iip3_dbm" in model_intercept(records["known"])
+
+    diverging = []
+    for path in records["known"]:
+        record = np.loadtxt(path)
+        record[:, 3] += 1e-3 * np.exp(record[:, 0] / 0.2e-9) * np.sin(2 * np.pi * 107e9 * record[:, 0])
+        np.savetxt(tmp_path / path.name, record)
+        diverging.append(tmp_path / path.name)
+    assert model_intercept(diverging) == {}
+    assert "no model IIP3" in capsys.readouterr().err
