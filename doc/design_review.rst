@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,58 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - minor
      - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the sign-off run in CI it read 1.28, 1.15, 1.12 and 1.44 V at tt, ss_cold, ss_hot and ff_cold.
      - the model bench's two-tone deck (``benches/model_twotone.sp``) and its figure model.vce_max_v at every corner of the sign-off run
+   * - D1
+     - The RF-path MIMs were cap_cmim, a capacitor with 55 mohm in series. With the kit's RF MIM model the schematic's least K at ff_cold fell from 7.33 to 0.41 near 107 GHz, because the 26 um bypass of Q3's base self-resonates near 39 GHz and gives the common-base stage an inductive base.
+     - blocking
+     - Every MIM in the RF path is cap_rfcmim with its substrate pin at vss, drawn in the core from the kit's rfcmim PCell so that LVS compares cap_rfcmim: Cf, Ca, Cx and Cy with full-width feeds, and Q3's bypass as eight 9.2 um units (wfeed 8 um), each self-resonating near 175 GHz on the model's plate and feed inductance. Cin, Crf and the eight units under Ls are cap_rfcmim in the network. The 20 fF coupling MIM stays cap_cmim, with its few pH of plate written beside it. The main stage's loop gets loss above the band (see D3). The eight bypass units share one TopMetal2 plane and one stack onto Q3's base, whose inductance the capacitance-only extraction does not carry. With 10 and 25 pH added in series with the bank on the schematic, least K over 30 samples at ff_cold was 19.7 and 7.0.
+     - rows stability_k and stability_delta with cap_rfcmim (@KFF@ at ff_cold, extracted, @CIRUN@), stability_k_high (120 to 200 GHz), loop_gain_margin, and the core's LVS
+   * - D2
+     - The coil model's series resistance was its 60 GHz loss, so Ls had 10 ohm at DC and Q3's reference carried 80 ohm to copy it. At 2 ohm and 0.5 ohm of DC resistance Q3 ran at 2.59 and 2.85 mA against 1.82 mA.
+     - major
+     - Coils and line sections are windings (``ip/winding.spice``) with a DC resistance from their drawn TopMetal2 and the skin loss in two R parallel L sections. Q3's emitter returns through a 26.6 ohm rppd under Ls, bypassed by eight RF MIMs, and its reference carries 216 ohm, so both drop about 50 mV. Over a quarter to four times every coil's DC resistance Q3 moved by at most 3.0% (ff_cold, extracted, ``make coil-metal``).
+     - the coil_metal bench in ``crossings/lna60_metal.toml`` (outside CI, recorded in the crossings record), the stage currents of the function bench, ``tests/test_passives.py``
+   * - D3
+     - Over a held-out draw of 10 samples at ff_cold one sample read K of -0.20 and \|S11\| of 1.03 at 119 GHz. The stability rows were judged at nominal only.
+     - blocking
+     - With the RF MIMs and the split bypass, samples at ff_cold still read \|S11\| of 1.02 at 116 GHz on the schematic. A 300 ohm rppd across Lx and an 8.3 ohm rppd in series with the feedback line give the main stage's loop loss near 110 GHz, at about 0.55 dB of S21 at ss_hot (see the note on the input oscillation). K, \|Delta\| and K from 120 to 200 GHz are held over 30 samples at every corner, the return ratio of the loop is held to 6 dB of gain margin, and a quiet bench kicks the settled circuit.
+     - rows stability_k_mismatch (least @KMM@ over 120 samples), stability_delta_mismatch, stability_k_high_mismatch, loop_gain_margin (@GM@ dB at ff_cold) and quiet (@QUIET@ dB at least), all extracted, @CIRUN@
+   * - D4
+     - model_s21 is 0 at every corner by construction, and the model's S21 error across the band reached 1.62 dB at ff_cold with no row on it.
+     - major
+     - Open. The model built from its stages belongs to the next piece of work. Meanwhile the bench gives no IIP3 from a model run that diverges, which a fit to an intermediate tuning did at ss_hot (see the note on the model bench at ss_hot).
+     - open
+   * - D5
+     - The core_bias row reads the test-mode sense copies, not the normal-mode references.
+     - minor
+     - Open, with the bias rows that follow. Leg 3 now reads 3.6% under its copy at ss_cold (see V3).
+     - open
+   * - D6
+     - The self-test margin leaves out the comparator's own offset, and the sense drop is 182 mV, not 200 mV.
+     - minor
+     - Open, with the self-test on the drawn comparator.
+     - open
+   * - D7
+     - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
+     - major
+     - Q3's 50 mV of DC degeneration narrows its spread to about 5%, and rows of the project's own hold S21, S11, S22 and NF over 30 samples at every corner. S21, S11 and NF hold in every sample. S22 still misses in @S22N@ of 120 samples (worst @S22W@ dB), after the three attempts in the note on S22 over mismatch, and stays open with its best figure.
+     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, @CIRUN@
+   * - D8
+     - The self-test runs on the schematic while the comparator is drawn.
+     - minor
+     - Open, with the self-test on the extracted core.
+     - open
+   * - V3
+     - Sizing Q3's reference to a 0.5 ohm coil removes the 18 mV of degeneration that held Q3's spread to 8.5%.
+     - major
+     - About 50 mV of DC-only degeneration as in D2. Q3's current spread over 30 samples is @Q3SIG@ at ff_cold (one sigma, extracted). K from 1 to 10 GHz, where the bypass under Ls stops working, is printed as sparams.k_min_low and stays above 10\ :sup:`6` at every corner. Leg 3 has 0.166 V at 1.08 V and -20 C and stays in moderate inversion, not weak, and its normal-mode current reads 3.6% under its test-mode copy against 2% (schematic, see the note on leg 3's headroom). That figure is open.
+     - the coil_metal bench, sparams.k_min_low, the S22 row over mismatch, pending row leg3_normal_mode
+   * - V4
+     - A resistor across the coil gives Q falling as 1/f (8.4 at 107 GHz), which would flatter K above the band.
+     - major
+     - The winding's loss rises about as the square root of frequency: Q of 15 at 60 GHz, 20.5 at 107 GHz and 29 at 200 GHz for the winding, and 14.1, 16.7 and 11 at the coil's terminals, where the winding capacitance puts the self-resonance at 250 GHz. The line has 24 sections, under 9 degrees each at 200 GHz. With the old fixed-resistance winding as the low-loss bound, least K at ff_cold was 17.3 at nominal and 13.2 over 30 samples, against 15.6 and 11.9 with the winding (extracted, recorded in the crossings record).
+     - ``tests/test_passives.py`` (DC resistance, Q at 10, 60, 107, 120 and 200 GHz, self-resonance, the line's phase to 200 GHz), the K record
+   * - V5
+     - A quiet check after power-up cannot see an oscillation, because devices are silent in a transient and the wake runs at up to 1 ns a step.
+     - major
+     - The quiet bench starts from the settled point, kicks in, x, s and o with 1 mA for 1 ps each, runs 5 ns under trap with a 0.2 ps largest step, and reads the ringing above 10 GHz from just after the kicks to the last 0.5 ns. A scratch copy with -150 ohm from o to vdd read -6.5 dB. A run takes about 3 minutes a corner, over the minute aimed at, because the extracted core's 630 MOS devices are evaluated at every step.
+     - row quiet (at least 40 dB, every corner, extracted), ``tests/test_quiet.py``

@@ -89,7 +89,8 @@ def port_fit(frequency, admittance):
     rest = admittance[band].imag - omega * susceptance / omega0
     inverse_coil = np.sum(shape * rest) / np.sum(shape**2)
     inverse_coil = max(inverse_coil, 1 / LARGEST_COIL, -susceptance * omega0)
-    capacitance = (susceptance + inverse_coil / omega0) / omega0
+    # held at 0 where the clip leaves only a rounding residue, since the model refuses C < 0
+    capacitance = max((susceptance + inverse_coil / omega0) / omega0, 0.0)
     return conductance, capacitance, 1 / inverse_coil
 
 

@@ -12,7 +12,7 @@ from conftest import ROOT, figures
 from rfmeasure import MeasurementError
 from rfmeasure.model_fit import (
     BOLTZMANN, PORT_RESISTANCE, REFERENCE_TEMPERATURE, TONES, admittance_to_s, fit_cubic, fit_linear,
-    fit_noise, iip3_dbm, im3_slope, model_admittance, model_intercept, noise_factor, noise_factor_of_run,
+    fit_noise, iip3_dbm, im3_slope, model_admittance, model_intercept, noise_factor, noise_factor_of_run, port_fit,
     write_parameters,
 )
 
@@ -89,6 +89,19 @@ def test_port_without_coil_is_capped():
     # the susceptance at 60 GHz still holds
     omega = 2 * np.pi * 60e9
     assert omega * fitted["cout"] - 1 / (omega * fitted["lout"]) == pytest.approx(omega * 50e-15, rel=1e-6)
+
+
+def test_port_whose_band_wants_negative_capacitance_gets_none():
+    """A port that needs C < 0 is clipped to C = 0, never to a rounding residue under it."""
+    omega = 2 * np.pi * SWEEP
+    # 120, 123 and 134 pH left -9.2e-30 F before the clip held C at 0
+    for inductance in (120e-12, 123e-12, 134e-12, 200e-12):
+        admittance = 20e-3 + 1j * (omega * -20e-15 - 1 / (omega * inductance))
+        conductance, capacitance, coil = port_fit(SWEEP, admittance)
+        assert 0.0 <= capacitance < 1e-24
+        # the susceptance at 60 GHz still holds
+        omega0 = 2 * np.pi * 60e9
+        assert -1 / (omega0 * coil) == pytest.approx(omega0 * -20e-15 - 1 / (omega0 * inductance), rel=1e-9)
 
 
 def test_noise_fit_recovers_both_currents(tmp_path):

@@ -166,6 +166,7 @@ These need no corner:
 | `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make schematic` | the core's schematic with estimated wire loads, `build/schematic/lna60_core.spice`, for the self-test deck |
 | `make crossings` | the shortest bench of each block at the six crossings, recorded in `doc/crossings.md` (not in CI) |
-| `make mismatch` | sparams and noise over 30 mismatch samples at ss_hot (not in CI) |
+| `make mismatch` | sparams and noise over 30 mismatch samples at the two passive crossings (not in CI) |
+| `make coil-metal` | Q3's current with every coil's DC resistance at a quarter and four times its value, four corners (not in CI) |
 
 The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, a missing via stack at Q2's base, caught by LVS, the first output coil entered ten times too large, caught by the model's own gain (row model_gain), and a dropped stage of the cmp synchroniser, caught by the logic bench. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
