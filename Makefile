@@ -101,9 +101,12 @@ crossings: setup rtl schematic layout
 # rows over mismatch leave out, on the extracted core, outside CI
 MISMATCH_CROSSINGS := ss_hot_bcs ff_cold_wcs
 mismatch: setup layout
-	@for corner in $(MISMATCH_CROSSINGS); do \
-	  signoff sim $(CROSSINGS_CONFIG) sparams noise --corner $$corner --samples 30 -j $$(nproc) --out $(BUILD)/mismatch/$$corner || exit 1; \
-	done
+	@missed=""; \
+	for corner in $(MISMATCH_CROSSINGS); do \
+	  signoff sim $(CROSSINGS_CONFIG) sparams noise --corner $$corner --samples 30 -j $$(nproc) --out $(BUILD)/mismatch/$$corner \
+	    || missed="$$missed $$corner"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "mismatch missed:$$missed"; exit 1; fi
 
 # Q3's current with every coil's DC resistance at a quarter and at four times its value,
 # at the four sign-off corners on the extracted core, outside CI

@@ -7,16 +7,16 @@ The sign-off rows are judged on the drawn core after capacitance extraction, wit
 ## Block diagram
 
 ```
-                      feedback line (Z0 88 ohm, 64 deg) + Cf
+                  feedback line (Z0 94 ohm, 61 deg) + 8.3 ohm + Cf
                    +--------------------------------------+
                    |                                      |
 rfin --+--| |--+-- in --> Q1 main, CE --- x --+-- Lxs --| |--+
-       |  Cin  |                             Cx            |
+       |  Cin  |                         Lx || Rx      Cx    |
       Lin      +--| |--> Q2 aux, CE ----- y ------| |------ s --> Q3 sum, CB --- o --+--| |--+-- rfout
        |          Ca                              Cy        |                   |  Cc   |
       vss                                                  Ls                  Lo, Rd   Lrf || Crf
                                                             |                   |       |
-                                                           vss                 vdd     vss
+                                                  26.6 ohm || 8 MIMs           vdd     vss
 
 iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3)
               |  in test mode each stage's own PMOS leg is steered into the sense path
@@ -24,9 +24,15 @@ iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3
          window comparator --> cmp --> lna60_seq (clk, rst_n, pd, test_start) --> pass[2:0], test_done
 ```
 
-The collector coils Lx and Ly (400 and 375 pH) go to vdd and are left out of the drawing. The x branch into the summing node is inductive at 60 GHz (Lxs of 75 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at about 0.35, and the gain comes from g2 and the matched tank at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
+The collector coils Lx and Ly (400 and 375 pH) go to vdd. The x branch into the summing node is inductive at 60 GHz (Lxs of 75 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at 0.25 to 0.37 over the corners, and the gain comes from g2 and the matched tank at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
 
-The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF MIM (Cc) couples it to a second resonator at rfout (45 pH with 129 fF), and a 1.2 kohm rppd (Rd) from o to vdd lowers the first resonator's Q so that S22 holds across 57 to 64 GHz with the MIMs at either extreme. The network was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout).
+The main stage's loop also runs through the feedback line near its half-wave frequency, where the fast, cold HBTs still have gain. Over mismatch at ff_cold it oscillated near 116 GHz at the input, so the loop gets loss there: Rx, a 300 ohm rppd across Lx, lowers the Q of the main collector's tank, and an 8.3 ohm rppd sits in series with the feedback line. Together they cost about 0.55 dB of S21 at ss_hot and hold the loop's gain margin at 6.5 dB or more (see the note on the input oscillation).
+
+Q3's emitter returns to vss through Ls (346 pH) and a 26.6 ohm rppd, which eight small RF MIMs bypass above a few GHz. Its reference carries 216 ohm, so both drop about 50 mV. The degeneration narrows Q3's current spread over mismatch to about 5%, and Q3 no longer follows the coil's own DC resistance.
+
+The output is double-tuned. Lo (151 pH) resonates Q3's collector node, a 20 fF MIM (Cc) couples it to a second resonator at rfout (44 pH with an 8.8 um RF MIM), and a 1.4 kohm rppd (Rd) from o to vdd lowers the first resonator's Q so that S22 holds across 57 to 64 GHz with the MIMs at either extreme. The network was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout).
+
+Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries its plate and feed inductance and its substrate network. Only the 20 fF coupling MIM, under the RF model's 7 um, stays cap_cmim. Coils and line sections are lossy windings (`ip/winding.spice`) with a DC resistance of their own, from their drawn TopMetal2 (0.2 to 1.5 ohm), and their skin loss in two R parallel L sections, so that the loss rises about as the square root of frequency. A winding's Q is 15 at 60 GHz, 20.5 at 107 GHz and 29 at 200 GHz, and each coil's winding capacitance puts its self-resonance at 250 GHz. The feedback line has 24 sections, under 9 degrees each at 200 GHz.
 
 | Block | File | Contents |
 |---|---|---|
@@ -36,9 +42,9 @@ The output is double-tuned. Lo (155 pH) resonates Q3's collector node, a 20 fF M
 | Bias | `ip/bias.spice` | MOS mirrors from iref, one PMOS gate node a stage, power-down, test-mode steering |
 | Window comparator | `ip/window_comparator.spice` | sense mirrors and rppd, edge divider, muxes, two-stage comparator |
 | Core | `ip/lna60_core.spice`, `layout/lna60_core.py` | the drawn cell, its schematic and its layout script |
-| Network | `ip/lna60_network.spice` | input match, feedback line, coils, double-tuned output match |
+| Network | `ip/lna60_network.spice` | input match, feedback line, coils, Q3's emitter degeneration, damping of the main stage's loop, double-tuned output match |
 | Top | `ip/lna60.spice` | core and network |
-| Lines and coils | `ip/tline.spice`, `ip/coil.spice` | lumped RLC ladders with a Q of 15 at 60 GHz |
+| Lines and coils | `ip/winding.spice`, `ip/tline.spice`, `ip/coil.spice` | lossy windings with their own DC resistance, Q of 15 at 60 GHz rising about as the square root of frequency |
 | Wire loads | `ip/wire_loads.spice` | estimated wire loads of the five blocks, for the schematic benches only |
 | Sequencer | `rtl/lna60_seq.sv`, `flow/` | self-test sequencer, see `rtl/README.md`, and its stock ORFS flow, see `doc/flow.md` |
 | Model | `model/lna60_model.va`, `rfmeasure/model_fit.py` | Verilog-A two-port of the amplifier and its fit, see `doc/model.md` |

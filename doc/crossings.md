@@ -1,6 +1,6 @@
 # Crossings and mismatch
 
-The four sign-off corners pair slow transistors with a low supply and fast ones with a high supply, and move the MIMs and resistors with the HBTs. This record covers the cases they leave out. Each block's shortest bench was run once at each crossing with `make crossings`, which uses `crossings/lna60_crossings.toml` (the sign-off configuration plus six corners) and is not part of CI. The RF benches (sparams, noise, loop) ran on the extracted core, and the selftest deck ran on the schematic with estimated wire loads and one nominal sample.
+The four sign-off corners pair slow transistors with a low supply and fast ones with a high supply, and move the MIMs and resistors with the HBTs. This record covers the cases they leave out. Each block's shortest bench was run once at each crossing with `make crossings`, which uses `crossings/lna60_crossings.toml` (the sign-off configuration plus six corners) and is not part of CI. The RF benches (sparams, noise, loop) ran on the extracted core, and the sparams bench also ran its rows over 30 mismatch samples there. The selftest deck ran on the schematic with estimated wire loads and one nominal sample.
 
 | Crossing | Process | Supply (V) | Temperature (C) | MIM, resistors | HBTs |
 |---|---|---|---|---|---|
@@ -15,36 +15,47 @@ The two passive crossings take the supply and temperature that hurt most. Slow H
 
 ## Results
 
-Every row that the sign-off configuration holds was met at every crossing. The figures below come from the latest run of `make crossings` on this design (extracted core for the RF columns, schematic for the self-test).
+The figures below come from one run of `make crossings` and one of `make mismatch` on commit 3883c1d, the design as signed off except for documents (extracted core for the RF columns, schematic for the self-test).
 
-| Crossing | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | K | \|Delta\| | A b | Self-test verdicts | Comparator margin (mV) |
+| Crossing | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | K | A b | Gain margin (dB) | Self-test verdicts | Comparator margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 15.23 | -12.28 | -12.28 | 3.28 | 12.2 | 0.873 | 0.336 | 7 | 26.8 |
-| ff_hot_lv | 14.36 | -10.01 | -11.81 | 3.67 | 10.1 | 0.873 | 0.334 | 7 | 22.0 |
-| tt_cold | 16.17 | -13.10 | -15.15 | 2.89 | 11.2 | 0.873 | 0.372 | 7 | 24.4 |
-| tt_hot | 13.85 | -11.28 | -14.24 | 4.06 | 11.3 | 0.873 | 0.305 | 7 | 24.5 |
-| ss_hot_bcs | 11.53 | -10.47 | -10.55 | 4.83 | 15.1 | 0.873 | 0.242 | 7 | 22.6 |
-| ff_cold_wcs | 17.67 | -14.31 | -10.58 | 2.42 | 6.7 | 0.915 | 0.478 | 7 | 25.1 |
+| ss_cold_hv | 14.62 | -12.26 | -11.58 | 3.59 | 18.4 | 0.312 | 9.1 | 7 | 26.8 |
+| ff_hot_lv | 13.88 | -9.14 | -13.06 | 4.05 | 17.4 | 0.276 | 8.9 | 7 | 22.0 |
+| tt_cold | 15.75 | -13.01 | -12.67 | 3.19 | 17.6 | 0.331 | 8.0 | 7 | 24.4 |
+| tt_hot | 13.18 | -11.71 | -12.99 | 4.45 | 18.5 | 0.265 | 10.0 | 7 | 24.5 |
+| ss_hot_bcs | 10.65 | -11.46 | -11.99 | 5.33 | 26.0 | 0.210 | 12.0 | 7 | 22.6 |
+| ff_cold_wcs | 17.37 | -13.68 | **-8.63** | 2.67 | 13.6 | 0.440 | 6.3 | 7 | 25.1 |
 
-Two figures sit closest to their limits. The loop gain at ff_cold_wcs is 0.478 against the project's limit of 0.5, because wcs MIMs make Cin and Cf larger and fast, cold HBTs have the most gain. With the first cut's input match it read 0.517 on the schematic, and the input match was moved (Lin 90 pH, Cin 244 fF) partly to bring it back. S22 at the two passive crossings is -10.6 dB, where the double-tuned match was given its damping rppd (see the note on the output match at the crossings). At ff_cold_wcs Q3 draws 1.99 mA, 10% over its 1.8 mA, because the rppd under its reference follows the resistor corner while the emitter coil's resistance does not.
+Every locked row holds at every crossing, and so do K from 120 to 200 GHz (108 or more), the loop gain and its gain margin. S22 misses at ff_cold_wcs. There the wcs MIMs are largest and the fast, cold Q3 has the most collector capacitance, so the first output resonator sits low. NF at ss_hot_bcs is 5.33 dB, over the 5 dB of the stretch row that the specification sets for tt alone, because the slow HBTs meet small MIMs at 85 C there. The loop gain is highest and the gain margin least at ff_cold_wcs, for the same reason as at ff_cold.
 
-These figures are from the run of `make crossings` after the stage currents were cut by 9% for the power budget (see the note on DC power). The run before that cut gave a loop gain of 0.499 at ff_cold_wcs and an S21 of 12.05 dB at ss_hot_bcs.
+## Mismatch at the crossings
 
-The core's DC bench (core_dc) and the function bench were not run at the crossings.
+`make crossings` runs the sparams rows over 30 samples at each crossing, and `make mismatch` adds sparams and noise over 30 samples at the two passive crossings. The sign-off run in CI holds the same rows over 30 samples at the four sign-off corners.
 
-## Mismatch at ss_hot
+| Crossing | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | Least K | S22 above -10 dB |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | | | -12.10 to -8.58 | | | 7 of 30 |
+| ff_hot_lv | | -10.62 to **-7.65** | -14.18 to -9.44 | | | 2 of 30 |
+| tt_cold | | | -13.88 to -9.45 | | | 2 of 30 |
+| tt_hot | | | -13.91 to -9.81 | | | 1 of 30 |
+| ss_hot_bcs | **9.94** to 11.17 | -11.83 to -9.31 | -14.66 to -9.43 | 5.17 to 5.61 | 19.6 | 3 of 30 |
+| ff_cold_wcs | 16.51 to 18.20 | -16.13 to -10.63 | -10.46 to -6.51 | 2.50 to 2.92 | 11.0 | 27 of 30 |
 
-`make mismatch` runs the sparams and noise benches on the extracted core over 30 mismatch samples at ss_hot, with `crossings/lna60_mismatch.toml`. It is not part of CI.
+Empty cells hold in every sample and were not written out, and bold figures miss. K over mismatch holds everywhere, with 11.0 at least. One sample at ss_hot_bcs reads S21 of 9.94 dB and one at ff_hot_lv reads S11 of -7.65 dB, so those two rows miss at the crossings by 0.06 and 0.35 dB. S22 is the weak figure, as at the sign-off corners, and these misses stand in the pending list.
 
-| Figure | Nominal | Least | Largest | Sigma |
-|---|---|---|---|---|
-| S21 (dB) | 12.18 | 11.28 | 12.80 | 0.41 |
-| NF (dB) | 4.62 | 4.47 | 4.93 | 0.12 |
-| S11, largest in band (dB) | -10.89 | -12.06 | -9.24 | 0.84 |
-| S22, largest in band (dB) | -10.67 | -13.22 | -7.46 | 1.68 |
-| Least K | 13.4 | 10.6 | 16.5 | 1.6 |
-| Q3 collector current (mA) | 1.76 | 1.49 | 2.07 | 0.15 |
+## Q3's current and the coils' metal
 
-S21 and NF hold their limits in every sample, with 1.3 dB and 1.6 dB to spare. S22 is the weak figure, and 11 of the 30 samples read above -10 dB, the worst at -7.46 dB. The kit draws each HBT's emitter area with a 10% sigma, so Q3 and its one-emitter reference differ by about 14% (one sigma), and Q3's current spreads from 1.49 to 2.07 mA over the samples. We expect that spread to move Q3's collector capacitance and output conductance, to which the match is sensitive within a few femtofarads, but we did not trace the samples one by one. S11 moves for the same reason with Q1 and Q2. Six samples read above -10 dB and the worst reaches -9.24 dB, still under the limit of -8 dB. Neither S22 nor S11 is held over mismatch by a row, and we record them here as the figures most exposed to the HBT area spread.
+`make coil-metal` runs `crossings/lna60_metal.toml`, which alters the network's `metal` factor on every coil's and the line's DC resistance to 0.25 and 4 and reads Q3's collector current against the drawn value, on the extracted core at the four sign-off corners (same commit).
 
-This table comes from the run after the stage currents were cut by 9%. The run before the cut gave 14 of 30 samples above -10 dB in S22 and an S21 of 11.80 dB in the worst sample.
+| Corner | Q3 (mA) | At 0.25 times | At 4 times |
+|---|---|---|---|
+| tt | 1.789 | +0.66% | -2.56% |
+| ss_cold | 1.671 | +0.63% | -2.44% |
+| ss_hot | 1.725 | +0.55% | -2.13% |
+| ff_cold | 1.838 | +0.78% | -2.99% |
+
+Q3 stays within 3% of its drawn current, against the 5% allowed, because 26.6 ohm of rppd under Ls, copied by 216 ohm under the reference, carries most of the emitter path's drop.
+
+## K with the fixed-resistance coils
+
+As the low-loss bound, the sparams bench ran once at ff_cold on a copy of the design whose `ip/winding.spice` puts each winding's 60 GHz loss in a fixed series resistor (the old model), shunted by a 100 nH choke so that the bias keeps the drawn DC resistance. It ran on commit e3bdb16 (`signoff sim signoff/lna60.toml sparams --corner ff_cold --samples 30`), whose network differs from the final one in four coil and MIM values. Least K was 17.3 at nominal and 13.2 over 30 samples, against 15.6 and 11.9 with the winding model on the same commit. The fixed resistor has more loss below 60 GHz and less above it, and K's minimum lies near the band, so the winding model is not the kinder of the two.
