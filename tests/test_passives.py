@@ -54,33 +54,28 @@ def test_dc_resistance_is_the_metal(simulated):
     assert dc[5] == pytest.approx(1.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("point, low, high", [
-    (10e9, 10.0, 20.0),
-    (60e9, 14.7, 15.3),
-    (107e9, 19.0, 22.0),
-    (120e9, 20.0, 23.5),
-    (200e9, 26.0, 31.0),
+# winding alone, then the coil with its winding capacitance (self-resonance at 250 GHz)
+@pytest.mark.parametrize("part, point, low, high", [
+    ("winding", 10e9, 10.0, 20.0),
+    ("winding", 60e9, 14.7, 15.3),
+    ("winding", 107e9, 19.0, 22.0),
+    ("winding", 120e9, 20.0, 23.5),
+    ("winding", 200e9, 26.0, 31.0),
+    ("coil", 10e9, 10.0, 20.0),
+    ("coil", 60e9, 13.5, 15.0),
+    ("coil", 107e9, 15.5, 18.0),
+    ("coil", 120e9, 15.5, 18.0),
+    ("coil", 200e9, 9.0, 13.0),
 ])
-def test_winding_quality(simulated, point, low, high):
-    _, frequency, _, winding, _ = simulated
-    assert low <= quality(at(frequency, winding, point)) <= high
+def test_quality(simulated, part, point, low, high):
+    _, frequency, coil, winding, _ = simulated
+    impedance = winding if part == "winding" else coil
+    assert low <= quality(at(frequency, impedance, point)) <= high
 
 
 def test_winding_inductance_at_60_ghz(simulated):
     _, frequency, _, winding, _ = simulated
     assert at(frequency, winding, 60e9).imag / (2 * np.pi * 60e9) == pytest.approx(400e-12, rel=1e-3)
-
-
-@pytest.mark.parametrize("point, low, high", [
-    (10e9, 10.0, 20.0),
-    (60e9, 13.5, 15.0),
-    (107e9, 15.5, 18.0),
-    (120e9, 15.5, 18.0),
-    (200e9, 9.0, 13.0),
-])
-def test_coil_quality_with_its_winding_capacitance(simulated, point, low, high):
-    _, frequency, coil, _, _ = simulated
-    assert low <= quality(at(frequency, coil, point)) <= high
 
 
 def test_coil_self_resonance_above_200_ghz(simulated):
