@@ -64,34 +64,37 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The table below comes from the CI run of 22 December 2026 on a clean clone, which ended with SIGNOFF PASS on both configurations, and `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 3f01cc0 (22 minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted | 15.10 | 14.76 | 12.18 | 16.87 | sparams |
-| | | schematic | 14.74 | 14.40 | 11.83 | 16.50 | sparams_schematic |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.15 | -11.70 | -10.89 | -12.40 | sparams |
-| | | schematic | -11.34 | -13.41 | -12.65 | -10.81 | sparams_schematic |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -14.74 | -11.48 | -10.67 | -10.90 | sparams |
-| | | schematic | -17.40 | -11.77 | -11.30 | -10.47 | sparams_schematic |
-| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.41 | 3.32 | 4.62 | 2.54 | noise |
-| | | schematic | 3.46 | 3.36 | 4.63 | 2.60 | noise_schematic |
-| Least K, 1 to 120 GHz | at least 1 | extracted | 11.20 | 12.74 | 13.40 | 7.93 | sparams |
-| | | schematic | 18.89 | 19.97 | 22.17 | 11.52 | sparams_schematic |
-| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.873 | 0.873 | 0.873 | 0.898 | sparams |
-| | | schematic | 0.873 | 0.873 | 0.873 | 0.873 | sparams_schematic |
-| Tone gain after power-up (dB) | at least 10 | extracted | 15.09 | 14.72 | 12.13 | 16.91 | function |
-| DC power (mW) | at most 18, at tt | extracted | 8.80 | 7.41 | 7.48 | 10.29 | function |
-| DC power budget (mW), stretch | at most 9, at tt | extracted | 8.80 | | | | function |
-| NF at tt (dB), stretch | at most 5 | extracted | 3.41 | | | | noise |
-| Q1's share of output noise | at most 0.35 | schematic | 0.222 | 0.233 | 0.289 | 0.158 | noise_schematic |
-| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.338 | 0.317 | 0.263 | 0.434 | loop |
+| S21 at 60 GHz (dB) | at least 10 | extracted | 14.58 | 14.06 | 11.21 | 16.66 | sparams |
+| | | schematic | 14.14 | 13.70 | 10.94 | 16.06 | sparams_schematic |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.40 | -11.87 | -11.39 | -10.94 | sparams |
+| | | schematic | -10.56 | -13.66 | -13.30 | -9.14 | sparams_schematic |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.81 | -11.92 | -11.49 | -11.85 | sparams |
+| | | schematic | -14.50 | -13.00 | -12.30 | -11.14 | sparams_schematic |
+| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.74 | 3.64 | 5.08 | 2.82 | noise |
+| | | schematic | 3.83 | 3.71 | 5.08 | 2.93 | noise_schematic |
+| Least K, 1 to 120 GHz | at least 1 | extracted | 17.9 | 19.3 | 20.8 | 16.0 | sparams |
+| | | schematic | 31.1 | 31.4 | 35.2 | 28.3 | sparams_schematic |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.984 | 0.984 | 0.984 | 0.984 | sparams |
+| | | schematic | 0.984 | 0.984 | 0.984 | 0.984 | sparams_schematic |
+| Least K, 120 to 200 GHz | at least 1 | extracted | 264 | 432 | 600 | 108 | sparams |
+| Tone gain after power-up (dB) | at least 10 | extracted | 14.55 | 14.00 | 11.13 | 16.69 | function |
+| DC power (mW) | at most 18, at tt | extracted | 8.76 | 7.33 | 7.43 | 10.31 | function |
+| DC power budget (mW), stretch | at most 9, at tt | extracted | 8.76 | | | | function |
+| NF at tt (dB), stretch | at most 5 | extracted | 3.74 | | | | noise |
+| Q1's share of output noise | at most 0.35 | schematic | 0.221 | 0.231 | 0.275 | 0.164 | noise_schematic |
+| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.298 | 0.297 | 0.242 | 0.374 | loop |
+| Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 8.94 | 9.54 | 11.66 | 6.53 | loop |
+| Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 93.1 | 92.5 | 94.3 | 94.2 | quiet |
 | Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
-| Least comparator margin over 30 samples (mV) | | schematic | 20.3 | 23.4 | 23.3 | 16.6 | selftest |
+| Least comparator margin over 30 samples (mV) | | schematic | 21.5 | 24.6 | 24.5 | 17.7 | selftest |
 | Largest bias error against nominal (%) | at most 10 | extracted | 3.83 | 1.55 | 1.84 | 9.70 | core_dc |
 | Model S21 against the transistors' at 60 GHz (dB) | at most 1 | model | 0 | 0 | 0 | 0 | model |
-| Model's own S21 at 60 GHz (dB) | at least 10 | model | 15.10 | 14.76 | 12.18 | 16.87 | model |
-| Model IIP3 (dBm), stretch | at least -10 | model | -5.87 | -7.73 | -5.62 | -5.55 | model |
+| Model's own S21 at 60 GHz (dB) | at least 10 | model | 14.58 | 14.06 | 11.21 | 16.66 | model |
+| Model IIP3 (dBm), stretch | at least -10 | model | -8.29 | -9.54 | -6.78 | -8.40 | model |
 | Sequencer bench failures | 0 | RTL | 0 | | | | logic |
 | Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
 | Failures with the clock stopped | 0 | RTL | 0 | | | | logic |
@@ -100,25 +103,41 @@ The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, whic
 | Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | routed | 0.112 | | | | flow |
 | Detailed-route violations | 0 | routed | 0 | | | | flow |
 
-The S22 row and the rows on Q1's noise share, the loop gain, the bias error, the model's own S21 and the sequencer on the synthesised netlist are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V. The sense copies agree with the window's centre within 0.31% at every corner, so the self-test's window moves with them.
+Rows of the project's own hold the RF figures over 30 mismatch samples at every corner, on the extracted core in the same run. Each cell gives the worst of the 30 samples.
 
-The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It used to read the tone up to 0.4 dB under S21, because its 20 ps largest step was longer than a 60 GHz period and gear integration damped the tanks. It now runs trap integration with a tighter truncation tolerance and agrees with S21 within 0.06 dB at every corner on the extracted core.
+| Row over mismatch | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 60 GHz (dB) | at least 10 | 13.75 | 13.28 | 10.59 | 15.78 |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | -9.87 | -9.33 | -9.40 | -8.96 |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | **-9.62** | **-8.70** | **-8.22** | **-8.93** |
+| NF at 60 GHz (dB) | at most 6.5 | 4.02 | 3.90 | 5.32 | 3.09 |
+| Least K, 1 to 120 GHz | at least 1 | 13.8 | 15.2 | 16.4 | 12.2 |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.984 | 0.984 | 0.984 | 0.984 |
+| Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 51 |
 
-Two rows of the project's own look for instability above the band, and they are newer than the CI run in the table. The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). Row loop_gain_margin asks for at least 6 dB of gain margin wherever the phase of T crosses -180 degrees. At tt on the extracted core it crosses once, near 104 GHz, with 6.2 dB. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. Row quiet asks the ringing to fall by at least 40 dB from just after the kicks to the last 0.5 ns. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. With a -150 ohm resistor across o the bench oscillates near 57 GHz and reads -6.5 dB.
+S22 misses in 24 of the 120 samples and stands in the pending list, with three recorded attempts (see the note on S22 over mismatch). Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and barely moves.
+
+The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V.
+
+The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It runs trap integration and agrees with S21 within 0.08 dB at every corner.
+
+The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. With a -150 ohm resistor across o the bench oscillates near 57 GHz and reads -6.5 dB. A quiet run takes about 3 minutes a corner, because the extracted core's 630 MOS devices are evaluated at every step.
 
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.82 | 2.55, 1.67, 1.74 | 2.56, 1.69, 1.76 | 3.01, 1.96, 1.85 | function |
-| Largest VCE (V) | 1.23 | 1.10 | 1.09 | 1.37 | function |
-| Largest VCE in the model's two-tone runs (V) | 1.28 | 1.15 | 1.12 | 1.44 | model |
-| Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.60 | 0.74 | 0.96 | 1.62 | model |
-| Input node capacitance, match removed (fF) | 79.9 | 88.9 | 91.5 | 67.4 | loop |
+| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.79 | 2.55, 1.68, 1.67 | 2.55, 1.69, 1.72 | 3.03, 1.97, 1.84 | function |
+| Largest VCE (V) | 1.21 | 1.09 | 1.08 | 1.34 | function |
+| Largest VCE in the model's two-tone runs (V) | 1.25 | 1.12 | 1.09 | 1.41 | model |
+| Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.54 | 1.13 | 1.44 | 1.51 | model |
+| Input node capacitance, match removed (fF) | 105.1 | 113.8 | 115.7 | 92.6 | loop |
 
-The crossings that the four corners leave out, and a 30-sample mismatch run at ss_hot, are recorded in `doc/crossings.md`. Every row held at every crossing. Over mismatch S22 is the weak figure, since Q3's current follows the 10% area spread between it and its reference, and 11 of 30 samples read above -10 dB.
+Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.21 dB and NF there rose from 4.62 to 5.08 dB. The damping of the main stage's loop costs about 0.55 dB of that (estimated on the schematic), and the rest comes with the RF MIM models, the larger drawn summing node and the retuned matches.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today the list is empty. The power budget was met by running every stage 9% lower (see `doc/power_budget.md`).
+The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. At the crossings S22 misses at ff_cold_wcs and, over mismatch, at every crossing, and one sample each misses S11 at ff_hot_lv and S21 at ss_hot_bcs.
+
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch, S22, S11 and S21 over mismatch at the crossings outside CI, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
 
 ## Layout
 
@@ -128,16 +147,18 @@ The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's 
 
 Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits 1.55 um from its RF device.
 
-The capacitance that the layout adds at the RF nets was read from the extracted netlist of the sparams run at tt. It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 79.9 fF on the extracted core (sign-off run) against 60.4 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), well inside the input node's budget of 140 fF.
+The capacitance that the layout adds at the RF nets was read from the extracted netlist of the core's sign-off run (`signoff run signoff/lna60_core.toml`). It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 105.1 fF on the extracted core (sign-off run) against 80.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), inside the input node's budget of 140 fF. The first drawn core read 79.9 fF. We expect most of the rise to come from the RF MIM models of Ca and Cf, whose plate and feed inductance raises their effective capacitance at 60 GHz, but we did not separate that from the retuned feedback network.
 
-| Net | Extracted (fF) | Of which wires drawn, estimated (fF) | Budget for wiring (fF) |
+| Net | Extracted, total (fF) | To vss (fF) | Budget for wiring (fF) |
 |---|---|---|---|
-| in | 17.5 | 9.5 | under 30 |
-| x | 7.4 | 4.6 | under 15 |
-| s | 17.7 | 5.1 | under 15 |
-| o | 6.9 | 4.6 | under 15 |
+| in | 20.2 | 16.1 | under 30 |
+| x | 7.8 | 7.4 | under 15 |
+| s | 21.9 | 12.5 | under 15 |
+| o | 6.9 | 4.4 | under 15 |
 
-At s the total is over the budget, but 8.8 fF of it is the bottom plates of Cx and Cy and 3.9 fF is Q3's own metal, which no wiring change removes. The wire estimates come from stand-alone extractions of the same kit cells.
+At s the total is over the budget. About 6.5 fF of it is coupling to xs and y, in parallel with Cx and Cy, and the rest grew with the RF MIMs' wide feeds and the 38 um strap from Cx and Cy to Q3's emitter, which passes Q3's reference.
+
+The eight units of Q3's base bypass share one TopMetal2 plane and one 2.4 um stack onto Q3's base comb, and the farthest unit is about 60 um from it. The capacitance-only extraction carries no inductance of that path. On the schematic, 10 and 25 pH in series with the whole bank left least K over 30 samples at ff_cold at 19.7 and 7.0, so the stability rows do not rest on the bank being ideal.
 
 ## Setting up and running
 
@@ -175,4 +196,4 @@ These need no corner:
 | `make mismatch` | sparams and noise over 30 mismatch samples at the two passive crossings (not in CI) |
 | `make coil-metal` | Q3's current with every coil's DC resistance at a quarter and four times its value, four corners (not in CI) |
 
-The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, a missing via stack at Q2's base, caught by LVS, the first output coil entered ten times too large, caught by the model's own gain (row model_gain), and a dropped stage of the cmp synchroniser, caught by the logic bench. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
+The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_passives.py` holds the coil and line models' DC resistance and Q from 10 to 200 GHz. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, a missing via stack at Q2's base, caught by LVS, the first output coil entered ten times too large, caught by the model's own gain (row model_gain), and a dropped stage of the cmp synchroniser, caught by the logic bench. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
