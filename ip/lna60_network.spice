@@ -14,14 +14,14 @@ xcin rfin in vss cap_rfcmim w=13u l=13u wfeed=10u     ; series leg and DC block
 
 * feedback from the main collector
 xfeedback x fbend vss tline z0=94 deg=61 rdc={1.5*metal}     ; sets b and the input match
-xrfb fbend fb vss rppd w=24u l=0.5u     ; 8.3 ohm, loss in the loop near 110 GHz
+xrfb fbend fb vss rppd w=24u l=0.5u     ; 8.3 ohm in series with the line; with Rx gives the loop its gain margin near 110 GHz
 
 * x branch into the summing node
 xlxs x xs coil l=75p rdc={0.2*metal}     ; keeps the branch inductive at 60 GHz, Cx is only a DC block
 
 * collector coils
 xlx x vdd coil l=400p rdc={0.6*metal}     ; tunes the main collector
-xdampx x vdd vss rppd w=0.5u l=0.31u     ; 300 ohm, lowers the main tank's Q, so the loop has margin near 110 GHz
+xdampx x vdd vss rppd w=0.8u l=0.655u     ; 300 ohm, at least the kit's 0.5 um length, lowers the main tank's Q, so the loop has margin near 110 GHz
 xly y vdd coil l=375p rdc={0.6*metal}     ; choke, sends Q2's current into s
 xlo o vdd coil l=151p rdc={0.3*metal}     ; first output resonator, with Q3's collector node and the coupling MIM
 

@@ -1,8 +1,8 @@
-"""S21, S11, S22, K and |Delta| of lna60.s2p in the run folder, K also below and above the rows' band."""
+"""S21, S11, S22, K, |Delta| and mu of lna60.s2p in the run folder, K also below and above the rows' band."""
 
 from .report import main_guard, run_folder
 from .touchstone import read_two_port
-from .twoport import delta_max, k_min, s11_max_db, s21_db, s22_max_db
+from .twoport import delta_max, k_min, mu_min, s11_max_db, s21_db, s22_max_db
 
 
 def measure(path):
@@ -17,6 +17,7 @@ def measure(path):
         "k_min_low": k_min(frequency, s, 1e9, 10e9),
         "k_min_high": k_min(frequency, s, 120e9, 200e9),
         "delta_max_high": delta_max(frequency, s, 120e9, 200e9),
+        "mu_min": mu_min(frequency, s, 1e9, 200e9),
     }
 
 

@@ -22,6 +22,17 @@ def rollet_k(s):
         return np.where(loop > 0, numerator / np.where(loop > 0, loop, 1), np.inf)
 
 
+def edwards_sinsky_mu(s):
+    """Edwards and Sinsky's mu: the distance from the centre of the Smith chart to the
+    nearest load that makes the input reflection 1. mu above 1 alone is necessary and
+    sufficient for unconditional stability, where K needs |Delta| under 1 beside it."""
+    delta = determinant(s)
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2
+    denominator = np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(denominator > 0, numerator / np.where(denominator > 0, denominator, 1), np.inf)
+
+
 def band_mask(frequency, start, stop):
     # Accept points a part in 1e9 outside the band, so band edges written
     # with rounding still count.
@@ -34,6 +45,10 @@ def band_mask(frequency, start, stop):
 
 def k_min(frequency, s, start, stop):
     return float(np.min(rollet_k(s)[band_mask(frequency, start, stop)]))
+
+
+def mu_min(frequency, s, start, stop):
+    return float(np.min(edwards_sinsky_mu(s)[band_mask(frequency, start, stop)]))
 
 
 def delta_max(frequency, s, start, stop):

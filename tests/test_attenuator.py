@@ -5,7 +5,7 @@ import skrf
 from conftest import figures
 from rfmeasure import MeasurementError
 from rfmeasure.touchstone import read_two_port
-from rfmeasure.twoport import delta_max, k_min, s11_max_db, s21_db
+from rfmeasure.twoport import delta_max, k_min, mu_min, s11_max_db, s21_db
 from rfmeasure.wrdata import read_columns, vectors
 from rfmeasure.noise import noise_figure_db
 
@@ -25,10 +25,26 @@ def test_sparams_of_simulated_attenuator(run_ngspice, report):
     assert s11_max_db(network.f, network.s, 57e9, 64e9) < -100
     assert k_min(network.f, network.s, 1e9, 120e9) == pytest.approx(k, rel=1e-4)
     assert delta_max(network.f, network.s, 1e9, 120e9) == pytest.approx(delta, rel=1e-4)
+    # a matched attenuator's mu is 1 / |S21|^2, 3.98 at 6 dB
+    assert mu_min(network.f, network.s, 1e9, 120e9) == pytest.approx(1 / delta, rel=1e-4)
 
     result = report("sparams_report", folder / "attenuator.s2p", "lna60.s2p")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["k_min"] == pytest.approx(k, rel=1e-4)
+
+
+def test_mu_finds_what_k_alone_misses():
+    """Hand-written S-matrices. A matched two-port with S21 = S12 = 1.2 has K of 1.07 but
+    |Delta| of 1.44, so it is not unconditionally stable, and mu must read 1 / 1.44.
+    A port that reflects more than it receives (|S11| of 1.2) gives mu under zero."""
+    frequency = np.array([10e9, 20e9])
+    loop = np.array([[[0, 1.2], [1.2, 0]]] * 2, dtype=complex)
+    assert k_min(frequency, loop, 1e9, 120e9) > 1
+    assert delta_max(frequency, loop, 1e9, 120e9) > 1
+    assert mu_min(frequency, loop, 1e9, 120e9) == pytest.approx(1 / 1.44, rel=1e-9)
+
+    reflecting = np.array([[[1.2, 0.1], [2.0, 0]]] * 2, dtype=complex)
+    assert mu_min(frequency, reflecting, 1e9, 120e9) == pytest.approx((1 - 1.44) / (0.2 * 1.2 + 0.2), rel=1e-9)
 
 
 def test_noise_figure_equals_loss(run_ngspice, report):
@@ -53,6 +69,7 @@ def test_worst_of_two_attenuators_in_both_orders(run_ngspice):
         s = np.array(order)
         assert k_min(frequency, s, 1e9, 120e9) == pytest.approx(k3, rel=1e-4)
         assert delta_max(frequency, s, 1e9, 120e9) == pytest.approx(delta3, rel=1e-4)
+        assert mu_min(frequency, s, 1e9, 120e9) == pytest.approx(1 / delta3, rel=1e-4)
 
 
 def test_missing_and_garbled_inputs_fail(cases, tmp_path, report):
