@@ -121,7 +121,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - The RF-path MIMs were cap_cmim, a capacitor with 55 mohm in series. With the kit's RF MIM model the schematic's least K at ff_cold fell from 7.33 to 0.41 near 107 GHz, because the 26 um bypass of Q3's base self-resonates near 39 GHz and gives the common-base stage an inductive base.
      - blocking
      - Every MIM in the RF path is cap_rfcmim with its substrate pin at vss, drawn in the core from the kit's rfcmim PCell so that LVS compares cap_rfcmim: Cf, Ca, Cx and Cy with full-width feeds, and Q3's bypass as eight 9.2 um units (wfeed 8 um), each self-resonating near 175 GHz on the model's plate and feed inductance. Cin, Crf and the eight units under Ls are cap_rfcmim in the network. The 20 fF coupling MIM stays cap_cmim, with its few pH of plate written beside it. The main stage's loop gets loss above the band (see D3). The eight bypass units share one TopMetal2 plane and one stack onto Q3's base, whose inductance the capacitance-only extraction does not carry. With 10 and 25 pH added in series with the bank on the schematic, least K over 30 samples at ff_cold was 19.7 and 7.0.
-     - rows stability_k and stability_delta with cap_rfcmim (16.0 at ff_cold, extracted, CI run of 23 December 2026 on commit 3f01cc0), stability_k_high (120 to 200 GHz), loop_gain_margin, and the core's LVS
+     - rows stability_k and stability_delta with cap_rfcmim (16.1 at ff_cold, extracted, CI run of 23 December 2026 on commit ef2758f), stability_k_high (120 to 200 GHz), loop_gain_margin, and the core's LVS
    * - D2
      - The coil model's series resistance was its 60 GHz loss, so Ls had 10 ohm at DC and Q3's reference carried 80 ohm to copy it. At 2 ohm and 0.5 ohm of DC resistance Q3 ran at 2.59 and 2.85 mA against 1.82 mA.
      - major
@@ -131,7 +131,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - Over a held-out draw of 10 samples at ff_cold one sample read K of -0.20 and \|S11\| of 1.03 at 119 GHz. The stability rows were judged at nominal only.
      - blocking
      - With the RF MIMs and the split bypass, samples at ff_cold still read \|S11\| of 1.02 at 116 GHz on the schematic. A 300 ohm rppd across Lx and an 8.3 ohm rppd in series with the feedback line give the main stage's loop loss near 110 GHz, at about 0.55 dB of S21 at ss_hot (see the note on the input oscillation). K, \|Delta\| and K from 120 to 200 GHz are held over 30 samples at every corner, the return ratio of the loop is held to 6 dB of gain margin, and a quiet bench kicks the settled circuit.
-     - rows stability_k_mismatch (least 12.2 over 120 samples), stability_delta_mismatch, stability_k_high_mismatch, loop_gain_margin (6.53 dB at ff_cold) and quiet (92.5 dB at least), all extracted, CI run of 23 December 2026 on commit 3f01cc0
+     - rows stability_k_mismatch (least 12.3 over 120 samples), stability_delta_mismatch, stability_k_high_mismatch, stability_mu and stability_mu_mismatch (least 1.008, at 1 GHz, set by the passives), loop_gain_margin (6.57 dB at ff_cold) and quiet (92.5 dB at least), all extracted, CI run of 23 December 2026 on commit ef2758f
    * - D4
      - model_s21 is 0 at every corner by construction, and the model's S21 error across the band reached 1.62 dB at ff_cold with no row on it.
      - major
@@ -151,7 +151,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
      - major
      - Q3's 50 mV of DC degeneration narrows its spread to about 5%, and rows of the project's own hold S21, S11, S22 and NF over 30 samples at every corner. S21, S11 and NF hold in every sample. S22 still misses in 24 of 120 samples (worst -8.22 dB), after the three attempts in the note on S22 over mismatch, and stays open with its best figure.
-     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, CI run of 23 December 2026 on commit 3f01cc0
+     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, CI run of 23 December 2026 on commit ef2758f
    * - D8
      - The self-test runs on the schematic while the comparator is drawn.
      - minor

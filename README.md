@@ -64,37 +64,38 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 3f01cc0 (22 minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit ef2758f (28 minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted | 14.58 | 14.06 | 11.21 | 16.66 | sparams |
-| | | schematic | 14.14 | 13.70 | 10.94 | 16.06 | sparams_schematic |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.40 | -11.87 | -11.39 | -10.94 | sparams |
-| | | schematic | -10.56 | -13.66 | -13.30 | -9.14 | sparams_schematic |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.81 | -11.92 | -11.49 | -11.85 | sparams |
+| S21 at 60 GHz (dB) | at least 10 | extracted | 14.58 | 14.07 | 11.22 | 16.65 | sparams |
+| | | schematic | 14.14 | 13.71 | 10.95 | 16.05 | sparams_schematic |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.39 | -11.88 | -11.41 | -10.91 | sparams |
+| | | schematic | -10.56 | -13.66 | -13.32 | -9.12 | sparams_schematic |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.81 | -11.92 | -11.49 | -11.86 | sparams |
 | | | schematic | -14.50 | -13.00 | -12.30 | -11.14 | sparams_schematic |
 | NF at 60 GHz (dB) | at most 6.5 | extracted | 3.74 | 3.64 | 5.08 | 2.82 | noise |
 | | | schematic | 3.83 | 3.71 | 5.08 | 2.93 | noise_schematic |
-| Least K, 1 to 120 GHz | at least 1 | extracted | 17.9 | 19.3 | 20.8 | 16.0 | sparams |
-| | | schematic | 31.1 | 31.4 | 35.2 | 28.3 | sparams_schematic |
+| Least K, 1 to 120 GHz | at least 1 | extracted | 17.9 | 19.3 | 20.7 | 16.1 | sparams |
+| | | schematic | 31.1 | 31.3 | 35.0 | 28.3 | sparams_schematic |
 | Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.984 | 0.984 | 0.984 | 0.984 | sparams |
 | | | schematic | 0.984 | 0.984 | 0.984 | 0.984 | sparams_schematic |
-| Least K, 120 to 200 GHz | at least 1 | extracted | 264 | 432 | 600 | 108 | sparams |
-| Tone gain after power-up (dB) | at least 10 | extracted | 14.55 | 14.00 | 11.13 | 16.69 | function |
+| Least K, 120 to 200 GHz | at least 1 | extracted | 264 | 433 | 602 | 109 | sparams |
+| Least mu, 1 to 200 GHz | at least 1 | extracted | 1.008 | 1.008 | 1.008 | 1.008 | sparams |
+| Tone gain after power-up (dB) | at least 10 | extracted | 14.55 | 14.01 | 11.14 | 16.68 | function |
 | DC power (mW) | at most 18, at tt | extracted | 8.76 | 7.33 | 7.43 | 10.31 | function |
 | DC power budget (mW), stretch | at most 9, at tt | extracted | 8.76 | | | | function |
 | NF at tt (dB), stretch | at most 5 | extracted | 3.74 | | | | noise |
 | Q1's share of output noise | at most 0.35 | schematic | 0.221 | 0.231 | 0.275 | 0.164 | noise_schematic |
-| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.298 | 0.297 | 0.242 | 0.374 | loop |
-| Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 8.94 | 9.54 | 11.66 | 6.53 | loop |
-| Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 93.1 | 92.5 | 94.3 | 94.2 | quiet |
+| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.298 | 0.297 | 0.243 | 0.374 | loop |
+| Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 8.94 | 9.53 | 11.62 | 6.57 | loop |
+| Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 93.1 | 92.5 | 94.4 | 94.2 | quiet |
 | Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
 | Least comparator margin over 30 samples (mV) | | schematic | 21.5 | 24.6 | 24.5 | 17.7 | selftest |
 | Largest bias error against nominal (%) | at most 10 | extracted | 3.83 | 1.55 | 1.84 | 9.70 | core_dc |
 | Model S21 against the transistors' at 60 GHz (dB) | at most 1 | model | 0 | 0 | 0 | 0 | model |
-| Model's own S21 at 60 GHz (dB) | at least 10 | model | 14.58 | 14.06 | 11.21 | 16.66 | model |
-| Model IIP3 (dBm), stretch | at least -10 | model | -8.29 | -9.54 | -6.78 | -8.40 | model |
+| Model's own S21 at 60 GHz (dB) | at least 10 | model | 14.58 | 14.07 | 11.22 | 16.65 | model |
+| Model IIP3 (dBm), stretch | at least -10 | model | -8.29 | -9.55 | -6.81 | -8.40 | model |
 | Sequencer bench failures | 0 | RTL | 0 | | | | logic |
 | Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
 | Failures with the clock stopped | 0 | RTL | 0 | | | | logic |
@@ -107,15 +108,16 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 
 | Row over mismatch | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | 13.75 | 13.28 | 10.59 | 15.78 |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | -9.87 | -9.33 | -9.40 | -8.96 |
+| S21 at 60 GHz (dB) | at least 10 | 13.75 | 13.28 | 10.58 | 15.77 |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | -9.86 | -9.34 | -9.41 | -8.93 |
 | Largest S22, 57 to 64 GHz (dB) | at most -10 | **-9.62** | **-8.70** | **-8.22** | **-8.93** |
 | NF at 60 GHz (dB) | at most 6.5 | 4.02 | 3.90 | 5.32 | 3.09 |
-| Least K, 1 to 120 GHz | at least 1 | 13.8 | 15.2 | 16.4 | 12.2 |
+| Least K, 1 to 120 GHz | at least 1 | 13.8 | 15.2 | 16.4 | 12.3 |
 | Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.984 | 0.984 | 0.984 | 0.984 |
-| Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 51 |
+| Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 52 |
+| Least mu, 1 to 200 GHz | at least 1 | 1.008 | 1.008 | 1.008 | 1.008 |
 
-S22 misses in 24 of the 120 samples and stands in the pending list, with three recorded attempts (see the note on S22 over mismatch). Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and barely moves.
+S22 misses in 24 of the 120 samples and stands in the pending list, with three recorded attempts (see the note on S22 over mismatch). Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 
 The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V.
 
@@ -127,13 +129,13 @@ Further figures printed by the benches on the extracted core, in the same sign-o
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.79 | 2.55, 1.68, 1.67 | 2.55, 1.69, 1.72 | 3.03, 1.97, 1.84 | function |
+| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.79 | 2.55, 1.68, 1.67 | 2.55, 1.69, 1.73 | 3.03, 1.97, 1.84 | function |
 | Largest VCE (V) | 1.21 | 1.09 | 1.08 | 1.34 | function |
 | Largest VCE in the model's two-tone runs (V) | 1.25 | 1.12 | 1.09 | 1.41 | model |
 | Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.54 | 1.13 | 1.44 | 1.51 | model |
-| Input node capacitance, match removed (fF) | 105.1 | 113.8 | 115.7 | 92.6 | loop |
+| Input node capacitance, match removed (fF) | 105.1 | 113.7 | 115.7 | 92.5 | loop |
 
-Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.21 dB and NF there rose from 4.62 to 5.08 dB. The damping of the main stage's loop costs about 0.55 dB of that (estimated on the schematic), and the rest comes with the RF MIM models, the larger drawn summing node and the retuned matches.
+Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB and NF there rose from 4.62 to 5.08 dB. The damping of the main stage's loop costs about 0.55 dB of that (estimated on the schematic), and the rest comes with the RF MIM models, the larger drawn summing node and the retuned matches.
 
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. At the crossings S22 misses at ff_cold_wcs and, over mismatch, at every crossing, and one sample each misses S11 at ff_hot_lv and S21 at ss_hot_bcs.
 

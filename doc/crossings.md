@@ -15,7 +15,7 @@ The two passive crossings take the supply and temperature that hurt most. Slow H
 
 ## Results
 
-The figures below come from one run of `make crossings` and one of `make mismatch` on commit 3883c1d, the design as signed off except for documents (extracted core for the RF columns, schematic for the self-test).
+The figures below come from one run of `make crossings` and one of `make mismatch` on commit 3883c1d, the design as signed off except for documents (extracted core for the RF columns, schematic for the self-test). Since then the 300 ohm damping rppd across Lx was redrawn at the kit's least length (297.6 to 297.4 ohm at tt), which moved the sign-off figures by at most 0.03 dB (S11 at ff_cold, CI runs on 3f01cc0 and ef2758f), so these records were not run again.
 
 | Crossing | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | K | A b | Gain margin (dB) | Self-test verdicts | Comparator margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|

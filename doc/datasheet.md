@@ -67,46 +67,48 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 
 ## Performance
 
-Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 01:51 UTC with verdicts OPEN and PASS (signoff 1.6c).
+Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 02:39 UTC with verdicts OPEN and PASS (signoff 1.6c).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted layout | 14.58 | 14.06 | 11.21 | 16.66 | met |
-| Noise figure at 60 GHz, 50 ohm source referred to 290 K (dB) | at most 6.5 | extracted layout | 3.744 | 3.643 | 5.082 | 2.823 | met |
-| Largest S11 from 57 to 64 GHz (dB) | at most -8 | extracted layout | -12.40 | -11.87 | -11.39 | -10.94 | met |
-| Least Rollet K from 1 to 120 GHz | at least 1 | extracted layout | 17.90 | 19.31 | 20.83 | 16.00 | met |
+| S21 at 60 GHz (dB) | at least 10 | extracted layout | 14.58 | 14.07 | 11.22 | 16.65 | met |
+| Noise figure at 60 GHz, 50 ohm source referred to 290 K (dB) | at most 6.5 | extracted layout | 3.744 | 3.642 | 5.080 | 2.824 | met |
+| Largest S11 from 57 to 64 GHz (dB) | at most -8 | extracted layout | -12.39 | -11.88 | -11.41 | -10.91 | met |
+| Least Rollet K from 1 to 120 GHz | at least 1 | extracted layout | 17.89 | 19.27 | 20.71 | 16.06 | met |
 | Largest \|Delta\| from 1 to 120 GHz | at most 1 | extracted layout | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
-| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 31.08 | 31.38 | 35.22 | 28.25 | met |
+| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 31.06 | 31.32 | 35.02 | 28.33 | met |
 | Largest \|Delta\| from 1 to 120 GHz, core schematic | at most 1 | schematic | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
 | Transducer gain of a 60 GHz tone after power-up, typical corner (dB) | at least 10 | extracted layout | 14.55 |  |  |  | met |
-| Transducer gain of a 60 GHz tone after power-up (dB) | at least 10 | extracted layout | 14.55 | 14.00 | 11.13 | 16.69 | met |
+| Transducer gain of a 60 GHz tone after power-up (dB) | at least 10 | extracted layout | 14.55 | 14.01 | 11.14 | 16.68 | met |
 | DC power from the supply at 1.2 V (mW) | at most 18 | extracted layout | 8.764 |  |  |  | met |
 | DC power against the 9 mW budget (mW), stretch | at most 9 | extracted layout | 8.764 |  |  |  | met |
 | Correct 3-bit verdicts of 7 cases (nominal, +35% and -35% on each stage), untrimmed | at least 7 | schematic | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | met on the schematic |
 | S21 at 60 GHz, Verilog-A model against extracted transistors (dB) | at most 1 | model | 0 | 0 | 0 | 0 | met |
 | Noise figure at 60 GHz, typical corner (dB), stretch | at most 5 | extracted layout | 3.744 |  |  |  | met |
-| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | -8.285 | -9.545 | -6.784 | -8.400 | met |
+| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | -8.288 | -9.551 | -6.805 | -8.399 | met |
 | Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 87431 at the bounding box of lna60_core |
 | Failed checks of the sequencer's self-checking bench | at most 0 | RTL | 0 |  |  |  | met |
 | Outputs unknown after reset | at most 0 | RTL | 0 |  |  |  | met |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | routed gate-level netlist | 5.023 |  |  |  | met |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | routed gate-level netlist | 0.1121 |  |  |  | met |
 | Violations left by the detailed router | at most 0 | routed layout | 0 |  |  |  | met |
-| Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.2979 | 0.2965 | 0.2425 | 0.3743 | met |
-| Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 8.943 | 9.541 | 11.66 | 6.529 | met |
-| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 93.10 | 92.52 | 94.35 | 94.17 | met |
-| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.92 | -11.49 | -11.85 | met |
-| Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 263.6 | 432.2 | 600.5 | 108.4 | met |
-| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 13.75 (30 samples) | 13.28 (30 samples) | 10.59 (30 samples) | 15.78 (30 samples) | met |
-| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -9.872 (30 samples) | -9.333 (30 samples) | -9.397 (30 samples) | -8.960 (30 samples) | met |
-| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -9.618 (30 samples) | -8.699 (30 samples) | -8.225 (30 samples) | -8.927 (30 samples) | unmet |
-| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 4.021 (30 samples) | 3.896 (30 samples) | 5.323 (30 samples) | 3.092 (30 samples) | met |
-| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 13.79 (30 samples) | 15.15 (30 samples) | 16.41 (30 samples) | 12.24 (30 samples) | met |
+| Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.2980 | 0.2968 | 0.2431 | 0.3737 | met |
+| Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 8.944 | 9.532 | 11.62 | 6.568 | met |
+| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 93.09 | 92.52 | 94.36 | 94.15 | met |
+| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.92 | -11.49 | -11.86 | met |
+| Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 263.9 | 432.7 | 601.9 | 108.6 | met |
+| Least Edwards-Sinsky mu from 1 to 200 GHz | at least 1 | extracted layout | 1.008 | 1.008 | 1.008 | 1.008 | met |
+| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 13.75 (30 samples) | 13.28 (30 samples) | 10.58 (30 samples) | 15.77 (30 samples) | met |
+| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -9.863 (30 samples) | -9.337 (30 samples) | -9.406 (30 samples) | -8.934 (30 samples) | met |
+| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -9.618 (30 samples) | -8.698 (30 samples) | -8.224 (30 samples) | -8.929 (30 samples) | unmet |
+| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 4.022 (30 samples) | 3.896 (30 samples) | 5.322 (30 samples) | 3.093 (30 samples) | met |
+| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 13.80 (30 samples) | 15.15 (30 samples) | 16.37 (30 samples) | 12.27 (30 samples) | met |
 | Largest \|Delta\| from 1 to 120 GHz over mismatch | at most 1 | extracted layout | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | met |
-| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 156.7 (30 samples) | 262.2 (30 samples) | 382.7 (30 samples) | 51.38 (30 samples) | met |
-| Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2210 | 0.2306 | 0.2748 | 0.1640 | met |
+| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 156.8 (30 samples) | 262.4 (30 samples) | 382.9 (30 samples) | 52.10 (30 samples) | met |
+| Least Edwards-Sinsky mu from 1 to 200 GHz over mismatch | at least 1 | extracted layout | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | met |
+| Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2211 | 0.2306 | 0.2750 | 0.1641 | met |
 | Failed checks of pd and rst_n with the test clock stopped or between edges | at most 0 | RTL | 0 |  |  |  | met |
-| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 14.58 | 14.06 | 11.21 | 16.66 | met |
+| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 14.58 | 14.07 | 11.22 | 16.65 | met |
 | Failed checks of the sequencer's testbench on the synthesised netlist | at most 0 | routed gate-level netlist | 0 |  |  |  | met |
 | Largest error of the stage reference and comparator currents against nominal (%) | at most 10 | extracted layout | 3.826 | 1.553 | 1.835 | 9.697 | met |
 
@@ -127,11 +129,11 @@ Each sample runs the seven test cases (nominal, and 35% over and under on each s
 
 ![S-parameters](plots/sparams.png)
 
-S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 01:51 UTC). The shaded band is 57 to 64 GHz.
+S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 02:39 UTC). The shaded band is 57 to 64 GHz.
 
 ![Noise figure](plots/nf.png)
 
-Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 01:51 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
+Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 02:39 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
 
 ![Layout of lna60_core](layout.png)
 
