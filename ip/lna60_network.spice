@@ -10,7 +10,7 @@
 
 * input match
 xlin rfin vss coil l=71p rdc={0.2*metal}     ; shunt leg of the high-pass match, grounds rfin at DC
-xcin rfin in vss cap_rfcmim w=13u l=13u wfeed=10u     ; series leg and DC block
+xcin rfin in vss cap_rfcmim w=13u l=13u wfeed=10u     ; 256 fF, series leg and DC block
 
 * feedback from the main collector
 xfeedback x fbend vss tline z0=94 deg=61 rdc={1.5*metal}     ; sets b and the input match
@@ -44,7 +44,7 @@ xcdeg8 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xdamp o vdd vss rppd w=0.5u l=2.43u     ; 1.4 kohm, lowers the first resonator's Q so the match holds at every corner
 xcc o rfout cap_cmim w=3.64u l=3.64u     ; 20 fF, under the RF model's 7 um, about 4 pH of plate and feed
 xlrf rfout vss coil l=44p rdc={0.2*metal}     ; second resonator, a small coil because the 50 ohm port loads it directly
-xcrf rfout vss vss cap_rfcmim w=8.8u l=8.8u wfeed=8u     ; tunes the second resonator
+xcrf rfout vss vss cap_rfcmim w=8.8u l=8.8u wfeed=8u     ; 118 fF, tunes the second resonator
 
 * pads and the line stub at xs
 xwrfin rfin vss cparasitic c=3f
