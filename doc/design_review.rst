@@ -105,7 +105,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T3
      - A circuit fault meant to move a figure of the model can fail nothing. model_s21 compares the model with the circuit it was fitted to, so a slip moves both and the error stays near 0. The iip3 row is a stretch row, and stretch rows are left out of fault runs.
      - major
-     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo as 1550 pH, and in the sign-off run in CI the model bench then read a model S21 of 5.1, 4.8, 2.2 and 7.0 dB at tt, ss_cold, ss_hot and ff_cold, with model_s21 still at 0 dB. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.60 dB at tt), which no row holds.
+     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo ten times too large (now 1510 pH for 151 pH), and in the CI run of 23 December 2026 on commit ef2758f the model bench then read a model S21 of 4.1, 3.5, 0.7 and 6.3 dB at tt, ss_cold, ss_hot and ff_cold. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.54 dB at tt in the same run), which no row holds yet.
      - row model_gain and its [[fault]] in the sign-off run
    * - T4
      - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
@@ -115,7 +115,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T5
      - With the matched output, a single-tone sweep for the model's cubic term cannot stay under the model's vce_max of 1.6 V. Reading 0.1 dB of compression needs about -29 dBm in, which puts Q3's VCE near 1.74 V at ff_cold.
      - minor
-     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the sign-off run in CI it read 1.28, 1.15, 1.12 and 1.44 V at tt, ss_cold, ss_hot and ff_cold.
+     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the CI run of 23 December 2026 on commit ef2758f it read 1.25, 1.12, 1.09 and 1.41 V at tt, ss_cold, ss_hot and ff_cold (extracted).
      - the model bench's two-tone deck (``benches/model_twotone.sp``) and its figure model.vce_max_v at every corner of the sign-off run
    * - D1
      - The RF-path MIMs were cap_cmim, a capacitor with 55 mohm in series. With the kit's RF MIM model the schematic's least K at ff_cold fell from 7.33 to 0.41 near 107 GHz, because the 26 um bypass of Q3's base self-resonates near 39 GHz and gives the common-base stage an inductive base.
