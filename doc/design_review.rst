@@ -170,5 +170,5 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - V5
      - A quiet check after power-up cannot see an oscillation, because devices are silent in a transient and the wake runs at up to 1 ns a step.
      - major
-     - The quiet bench starts from the settled point, kicks in, x, s and o with 1 mA for 1 ps each, runs 5 ns under trap with a 0.2 ps largest step, and reads the ringing above 10 GHz from just after the kicks to the last 0.5 ns. A scratch copy with -150 ohm from o to vdd read -6.5 dB. A run takes about 3 minutes a corner, over the minute aimed at, because the extracted core's 630 MOS devices are evaluated at every step.
+     - The quiet bench starts from the settled point, kicks in, x, s and o with 1 mA for 1 ps each, runs 5 ns under trap with a 0.2 ps largest step, and reads the ringing above 10 GHz from just after the kicks to the last 0.5 ns. A scratch copy with -150 ohm from o to vdd read -6.5 dB. A run took 7 to 8 minutes a corner in the CI run of 23 December 2026 on commit ef2758f, beside the other benches, over the minute aimed at, because the extracted core's 630 MOS devices are evaluated at every step.
      - row quiet (at least 40 dB, every corner, extracted), ``tests/test_quiet.py``

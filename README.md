@@ -123,7 +123,7 @@ The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It runs trap integration and agrees with S21 within 0.08 dB at every corner.
 
-The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. With a -150 ohm resistor across o the bench oscillates near 57 GHz and reads -6.5 dB. A quiet run took 7 to 8 minutes a corner in the CI run of 23 December 2026, beside the other benches, because the extracted core's 630 MOS devices are evaluated at every step.
+The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB. A quiet run took 7 to 8 minutes a corner in the CI run of 23 December 2026, beside the other benches, because the extracted core's 630 MOS devices are evaluated at every step.
 
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 
