@@ -38,9 +38,8 @@ bvce3 vce3 0 v=v(o)-v(s)
 * tstep, so all periods are sampled alike. With reltol=1e-6 the solver's own error lies
 * 40 dB under IM3 at -45 dBm, where 1e-5 moved IIP3 by 0.25 dB. vntol=1e-9 and
 * abstol=1e-15 stopped the first timepoint at ss_hot, and 1e-8 and 1e-14 still lie
-* about 70 dB under IM3. KLU cut the model bench at tt from 221 s to 182 s with the same
-* IIP3 (signoff sim, 23 December 2026).
-.option method=trap trtol=1000 reltol=1e-6 vntol=1e-8 abstol=1e-14 klu
+* about 70 dB under IM3. KLU is left out, because its operating point failed at ss_cold.
+.option method=trap trtol=1000 reltol=1e-6 vntol=1e-8 abstol=1e-14
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
