@@ -105,7 +105,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T3
      - A circuit fault meant to move a figure of the model can fail nothing. model_s21 compares the model with the circuit it was fitted to, so a slip moves both and the error stays near 0. The iip3 row is a stretch row, and stretch rows are left out of fault runs.
      - major
-     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo ten times too large (now 1510 pH for 151 pH), and in the CI run of 23 December 2026 on commit ef2758f the model bench then read a model S21 of 4.1, 3.5, 0.7 and 6.3 dB at tt, ss_cold, ss_hot and ff_cold. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.54 dB at tt in the same run), which no row holds yet.
+     - A row of the project's own, model_gain, holds the model's own S21 at 10 dB or more at every corner. The planted fault ``tests/faults/output_coil_value.patch`` enters Lo ten times too large (now 1510 pH for 151 pH), and in the CI run of 23 December 2026 on commit 83cc2f6 the model bench then read a model S21 of 4.1, 3.5, 0.7 and 6.3 dB at tt, ss_cold, ss_hot and ff_cold. Note that model_s21 is 0 by construction, because the fit makes the model's Y-matrix exact at 60 GHz. The bench therefore also prints model.s21_band_error_db, the largest S21 difference from 57 to 64 GHz (0.54 dB at tt in the same run), which no row holds yet.
      - row model_gain and its [[fault]] in the sign-off run
    * - T4
      - LVS refuses ideal elements, so the estimated wire loads had to leave the block files, and the schematic benches would then have run without them.
@@ -115,13 +115,13 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - T5
      - With the matched output, a single-tone sweep for the model's cubic term cannot stay under the model's vce_max of 1.6 V. Reading 0.1 dB of compression needs about -29 dBm in, which puts Q3's VCE near 1.74 V at ff_cold.
      - minor
-     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the CI run of 23 December 2026 on commit ef2758f it read 1.25, 1.12, 1.09 and 1.41 V at tt, ss_cold, ss_hot and ff_cold (extracted).
+     - The model bench fits g3 from a two-tone run on the extracted core (59.5 and 60.5 GHz) at -45 and -40 dBm a tone, and checks that IM3 grows 2.5 to 3.5 dB for each dB. IIP3 is an extrapolation. The bench prints the largest VCE of Q1, Q2 and Q3 over both runs and fails at 1.6 V or more. In the CI run of 23 December 2026 on commit 83cc2f6 it read 1.25, 1.12, 1.09 and 1.41 V at tt, ss_cold, ss_hot and ff_cold (extracted).
      - the model bench's two-tone deck (``benches/model_twotone.sp``) and its figure model.vce_max_v at every corner of the sign-off run
    * - D1
      - The RF-path MIMs were cap_cmim, a capacitor with 55 mohm in series. With the kit's RF MIM model the schematic's least K at ff_cold fell from 7.33 to 0.41 near 107 GHz, because the 26 um bypass of Q3's base self-resonates near 39 GHz and gives the common-base stage an inductive base.
      - blocking
      - Every MIM in the RF path is cap_rfcmim with its substrate pin at vss, drawn in the core from the kit's rfcmim PCell so that LVS compares cap_rfcmim: Cf, Ca, Cx and Cy with full-width feeds, and Q3's bypass as eight 9.2 um units (wfeed 8 um), each self-resonating near 175 GHz on the model's plate and feed inductance. Cin, Crf and the eight units under Ls are cap_rfcmim in the network. The 20 fF coupling MIM stays cap_cmim, with its few pH of plate written beside it. The main stage's loop gets loss above the band (see D3). The eight bypass units share one TopMetal2 plane and one stack onto Q3's base, whose inductance the capacitance-only extraction does not carry. With 10 and 25 pH added in series with the bank on the schematic, least K over 30 samples at ff_cold was 19.7 and 7.0.
-     - rows stability_k and stability_delta with cap_rfcmim (16.1 at ff_cold, extracted, CI run of 23 December 2026 on commit ef2758f), stability_k_high (120 to 200 GHz), loop_gain_margin, and the core's LVS
+     - rows stability_k and stability_delta with cap_rfcmim (16.1 at ff_cold, extracted, CI run of 23 December 2026 on commit 83cc2f6), stability_k_high (120 to 200 GHz), loop_gain_margin, and the core's LVS
    * - D2
      - The coil model's series resistance was its 60 GHz loss, so Ls had 10 ohm at DC and Q3's reference carried 80 ohm to copy it. At 2 ohm and 0.5 ohm of DC resistance Q3 ran at 2.59 and 2.85 mA against 1.82 mA.
      - major
@@ -131,7 +131,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - Over a held-out draw of 10 samples at ff_cold one sample read K of -0.20 and \|S11\| of 1.03 at 119 GHz. The stability rows were judged at nominal only.
      - blocking
      - With the RF MIMs and the split bypass, samples at ff_cold still read \|S11\| of 1.02 at 116 GHz on the schematic. A 300 ohm rppd across Lx and an 8.3 ohm rppd in series with the feedback line give the main stage's loop loss near 110 GHz, at about 0.55 dB of S21 at ss_hot (see the note on the input oscillation). K, \|Delta\| and K from 120 to 200 GHz are held over 30 samples at every corner, the return ratio of the loop is held to 6 dB of gain margin, and a quiet bench kicks the settled circuit.
-     - rows stability_k_mismatch (least 12.3 over 120 samples), stability_delta_mismatch, stability_k_high_mismatch, stability_mu and stability_mu_mismatch (least 1.008, at 1 GHz, set by the passives), loop_gain_margin (6.57 dB at ff_cold) and quiet (92.5 dB at least), all extracted, CI run of 23 December 2026 on commit ef2758f
+     - rows stability_k_mismatch (least 12.3 over 120 samples), stability_delta_mismatch, stability_k_high_mismatch, stability_mu and stability_mu_mismatch (least 1.008, at 1 GHz, set by the passives), loop_gain_margin (6.57 dB at ff_cold) and quiet (92.5 dB at least), all extracted, CI run of 23 December 2026 on commit 83cc2f6
    * - D4
      - model_s21 is 0 at every corner by construction, and the model's S21 error across the band reached 1.62 dB at ff_cold with no row on it.
      - major
@@ -151,7 +151,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
      - major
      - Q3's 50 mV of DC degeneration narrows its spread to about 5%, and rows of the project's own hold S21, S11, S22 and NF over 30 samples at every corner. S21, S11 and NF hold in every sample. S22 still misses in 24 of 120 samples (worst -8.22 dB), after the three attempts in the note on S22 over mismatch, and stays open with its best figure.
-     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, CI run of 23 December 2026 on commit ef2758f
+     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, CI run of 23 December 2026 on commit 83cc2f6
    * - D8
      - The self-test runs on the schematic while the comparator is drawn.
      - minor
@@ -170,5 +170,5 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - V5
      - A quiet check after power-up cannot see an oscillation, because devices are silent in a transient and the wake runs at up to 1 ns a step.
      - major
-     - The quiet bench starts from the settled point, kicks in, x, s and o with 1 mA for 1 ps each, runs 5 ns under trap with a 0.2 ps largest step, and reads the ringing above 10 GHz from just after the kicks to the last 0.5 ns. A scratch copy with -150 ohm from o to vdd read -6.5 dB. A run took 7 to 8 minutes a corner in the CI run of 23 December 2026 on commit ef2758f, beside the other benches, over the minute aimed at, because the extracted core's 630 MOS devices are evaluated at every step.
+     - The quiet bench starts from the settled point, kicks in, x, s and o with 1 mA for 1 ps each, runs 5 ns under trap with a 0.2 ps largest step, and reads the ringing above 10 GHz from just after the kicks to the last 0.5 ns. A scratch copy with -150 ohm from o to vdd read -6.5 dB. A run took 6 to 7 minutes a corner in the CI run of 23 December 2026 on commit 83cc2f6, beside the other benches, over the minute aimed at, because the extracted core's 630 MOS devices are evaluated at every step.
      - row quiet (at least 40 dB, every corner, extracted), ``tests/test_quiet.py``

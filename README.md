@@ -64,7 +64,7 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit ef2758f (28 minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 83cc2f6 (29 minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It runs trap integration and agrees with S21 within 0.08 dB at every corner.
 
-The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB. A quiet run took 7 to 8 minutes a corner in the CI run of 23 December 2026, beside the other benches, because the extracted core's 630 MOS devices are evaluated at every step.
+The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB. A quiet run took 6 to 7 minutes a corner in the CI run of 23 December 2026 on commit 83cc2f6, beside the other benches, because the extracted core's 630 MOS devices are evaluated at every step.
 
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 

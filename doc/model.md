@@ -34,6 +34,6 @@ The bench then compiles the model, simulates it alone (S-parameters, noise and t
 
 ## Limits of the model
 
-Because the admittances are exact at 60 GHz, model.s21_error_db comes out as 0 and its row only shows that the fit, the compile and the model's run agree. Away from 60 GHz the model drifts from the transistors. The largest difference from 57 to 64 GHz is printed as model.s21_band_error_db. The CI run of 23 December 2026 on commit ef2758f gave 0.54, 1.13, 1.44 and 1.51 dB at tt, ss_cold, ss_hot and ff_cold (model against the extracted core). g3 is real, so the model gives IM3 the right size but not its phase. At ss_hot the fit put nearly all the noise at the output port.
+Because the admittances are exact at 60 GHz, model.s21_error_db comes out as 0 and its row only shows that the fit, the compile and the model's run agree. Away from 60 GHz the model drifts from the transistors. The largest difference from 57 to 64 GHz is printed as model.s21_band_error_db. The CI run of 23 December 2026 on commit 83cc2f6 gave 0.54, 1.13, 1.44 and 1.51 dB at tt, ss_cold, ss_hot and ff_cold (model against the extracted core). g3 is real, so the model gives IM3 the right size but not its phase. At ss_hot the fit put nearly all the noise at the output port.
 
 A slip in the circuit moves the model with it, so model_s21 can't see one. The row model_gain holds the model's own gain instead, and the planted fault `tests/faults/output_coil_value.patch` (Lo entered as 1510 pH instead of 151 pH) takes it to 4.1 dB at tt and 0.7 dB at ss_hot in the same CI run.
