@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 # benches call python3 for their post scripts, so the venv goes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: main setup rtl schematic logic flow model sparams noise function testmode pytest signoff test layout layout-plot lvs pex
+.PHONY: main setup rtl schematic logic flow model sparams noise function testmode pytest signoff test layout layout-plot lvs pex ci-cost
 
 main: sparams noise
 
@@ -55,16 +55,19 @@ logic:
 flow:
 	bash flow/run.sh $(BUILD)/flow
 
-# one bench at one corner, Touchstone and noise files kept in $(BUILD)/results
-sparams: setup
-	signoff sim $(CONFIG) sparams --corner $(CORNER)
-	mkdir -p $(BUILD)/results
-	cp $(BUILD)/signoff/lna60.sim.sparams/spec/sparams/$(CORNER)/lna60.s2p $(BUILD)/results/lna60_$(CORNER).s2p
+# One bench at one corner, nominal only, its Touchstone or noise file kept in $(BUILD)/results.
+# The file is copied even when a figure misses, and the target then fails.
+sparams: setup layout
+	@status=0; signoff sim $(CONFIG) sparams --corner $(CORNER) --samples 0 || status=$$?; \
+	mkdir -p $(BUILD)/results; \
+	cp $(BUILD)/signoff/lna60.sim.sparams/spec/sparams/$(CORNER)/lna60.s2p $(BUILD)/results/lna60_$(CORNER).s2p || status=1; \
+	exit $$status
 
-noise: setup
-	signoff sim $(CONFIG) noise --corner $(CORNER)
-	mkdir -p $(BUILD)/results
-	cp $(BUILD)/signoff/lna60.sim.noise/spec/noise/$(CORNER)/noise.dat $(BUILD)/results/noise_$(CORNER).dat
+noise: setup layout
+	@status=0; signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 || status=$$?; \
+	mkdir -p $(BUILD)/results; \
+	cp $(BUILD)/signoff/lna60.sim.noise/spec/noise/$(CORNER)/noise.dat $(BUILD)/results/noise_$(CORNER).dat || status=1; \
+	exit $$status
 
 function: setup
 	signoff sim $(CONFIG) function --corner $(CORNER)
@@ -118,9 +121,20 @@ coil-metal: setup layout
 pytest: setup
 	python3 -m pytest -q tests
 
+# Every configuration runs even after one fails. Each verdict, the run's last line, is
+# printed again at the end, and the target fails if any run failed.
 signoff: setup rtl schematic layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs; failed=""; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  { signoff run -j $$(nproc) $$config; echo $$? > $(BUILD)/logs/signoff_$$name.status; } 2>&1 | tee $(BUILD)/logs/signoff_$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/signoff_$$name.status)" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	echo "Verdicts:"; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); echo "  $$config: $$(tail -n 1 $(BUILD)/logs/signoff_$$name.log)"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 # the datasheet generator runs on CI's own sign-off run, into build/ so doc/ stays as committed
 test: pytest signoff
@@ -134,3 +148,9 @@ DATASHEET_OUT ?= doc
 .PHONY: datasheet
 datasheet: setup
 	python3 doc/datasheet_gen.py --run $(SIGNOFF_RUNS)/lna60 --core-run $(SIGNOFF_RUNS)/lna60_core --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)
+
+# CPU cost of CI: each bench once at tt, alone, times the runs that CI makes of it, into
+# doc/ci_cost.md. It also runs the landed quiet bench of the reference commit to place the
+# machine, so it takes about 20 minutes on one core. Outside CI.
+ci-cost: setup rtl schematic layout
+	python3 doc/ci_cost_gen.py

@@ -1,10 +1,24 @@
 #!/bin/bash
 # Verilog-A model of lna60 fitted to the extracted core at one corner, then simulated alone
+# Usage: model.sh [full|gain]. gain fits and runs the model's S-parameters alone.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 cd "$SIGNOFF_DIR"
+
+mode=${1:-full}
+case $mode in
+  full | gain) ;;
+  *) echo "model.sh: unknown mode '$mode'" >&2; exit 1 ;;
+esac
+
+# The transistors' two tones take nearly all of a run, so they run at tt alone. The model
+# then has no cubic term at the other corners and gives no IIP3 there.
+twotone=no
+if [ "$mode" = full ] && [ "$SIGNOFF_CORNER" = tt ]; then
+  twotone=yes
+fi
 
 # Available power of each tone in dBm. IM3 at -45 dBm stays 40 dB above the
 # solver's own error, and -40 dBm keeps Q3 under 1.5 V at ff_cold.
@@ -75,45 +89,52 @@ simulate() {
 circuit_deck sparams > model_sparams.sp
 replace_line model_sparams.sp "sp lin 200 1g 200g" "sp lin 81 50g 70g"
 replace_line model_sparams.sp "wrs2p lna60.s2p" "wrs2p circuit.s2p"
-circuit_deck noise > model_noise.sp
-replace_line model_noise.sp "wrdata noise.dat inoise_spectrum onoise_spectrum" "wrdata circuit_noise.dat inoise_spectrum onoise_spectrum"
-circuit_deck model_twotone > model_twotone.sp
 simulate model_sparams.sp circuit.s2p
-simulate model_noise.sp circuit_noise.dat
-
-# The two levels are long transients, so they run side by side, one thread each.
-pids=()
-for level in $levels; do
-  level_deck model_twotone "$level"
-  simulate "model_twotone_m${level#-}.sp" "twotone_m${level#-}.dat" &
-  pids+=($!)
-done
-for pid in "${pids[@]}"; do
-  wait "$pid" || fail "a two-tone run of the transistors failed"
-done
+if [ "$mode" = full ]; then
+  circuit_deck noise > model_noise.sp
+  replace_line model_noise.sp "wrdata noise.dat inoise_spectrum onoise_spectrum" "wrdata circuit_noise.dat inoise_spectrum onoise_spectrum"
+  simulate model_noise.sp circuit_noise.dat
+fi
 
 circuit_tones=()
-vce_max=
-for level in $levels; do
-  name=model_twotone_m${level#-}
-  mv "twotone_m${level#-}.dat" "circuit_twotone_m${level#-}.dat"
-  circuit_tones+=("circuit_twotone_m${level#-}.dat")
+if [ "$twotone" = yes ]; then
+  circuit_deck model_twotone > model_twotone.sp
 
-  # largest VCE of Q1, Q2 and Q3 over the run
-  for device in q1 q2 q3; do
-    value=$(sed -n -E "s/^vce_${device} = ([-+0-9.eE]+)$/\1/p" "$name.log")
-    [ -n "$value" ] || fail "$name.log has no vce_$device"
-    echo "vce_$device at $level dBm: $value V" >&2
-    vce_max=$(awk -v a="$value" -v b="${vce_max:-$value}" 'BEGIN { print (a > b) ? a : b }')
+  # The two levels are long transients, so they run side by side, one thread each.
+  pids=()
+  for level in $levels; do
+    level_deck model_twotone "$level"
+    simulate "model_twotone_m${level#-}.sp" "twotone_m${level#-}.dat" &
+    pids+=($!)
   done
-done
-echo "vce_max_v = $vce_max"
-if awk -v v="$vce_max" -v limit="$vce_limit" 'BEGIN { exit !(v >= limit) }'; then
-  fail "VCE reached $vce_max V in the two-tone runs, at or above the model's limit of $vce_limit V"
+  for pid in "${pids[@]}"; do
+    wait "$pid" || fail "a two-tone run of the transistors failed"
+  done
+
+  vce_max=
+  for level in $levels; do
+    name=model_twotone_m${level#-}
+    mv "twotone_m${level#-}.dat" "circuit_twotone_m${level#-}.dat"
+    circuit_tones+=("circuit_twotone_m${level#-}.dat")
+
+    # largest VCE of Q1, Q2 and Q3 over the run
+    for device in q1 q2 q3; do
+      value=$(sed -n -E "s/^vce_${device} = ([-+0-9.eE]+)$/\1/p" "$name.log")
+      [ -n "$value" ] || fail "$name.log has no vce_$device"
+      echo "vce_$device at $level dBm: $value V" >&2
+      vce_max=$(awk -v a="$value" -v b="${vce_max:-$value}" 'BEGIN { print (a > b) ? a : b }')
+    done
+  done
+  echo "vce_max_v = $vce_max"
+  if awk -v v="$vce_max" -v limit="$vce_limit" 'BEGIN { exit !(v >= limit) }'; then
+    fail "VCE reached $vce_max V in the two-tone runs, at or above the model's limit of $vce_limit V"
+  fi
 fi
 
 # fit and compile
-(cd "$root" && python3 -m rfmeasure.model_fit fit --corner "$SIGNOFF_CORNER" "${circuit_tones[@]}") || fail "the fit failed"
+noise_flag=()
+[ "$mode" = gain ] && noise_flag=(--no-noise)
+(cd "$root" && python3 -m rfmeasure.model_fit fit --corner "$SIGNOFF_CORNER" "${noise_flag[@]}" "${circuit_tones[@]}") || fail "the fit failed"
 [ -s lna60_model.params ] || fail "the fit wrote no lna60_model.params"
 if ! openvaf "$root/model/lna60_model.va" -o lna60_model.osdi > openvaf.log 2>&1; then
   cat openvaf.log >&2
@@ -122,16 +143,22 @@ fi
 [ -s lna60_model.osdi ] || fail "openvaf wrote no lna60_model.osdi"
 
 # the model alone
-cp "$root/benches/model_va_sparams.sp" "$root/benches/model_va_noise.sp" "$root/benches/model_va_twotone.sp" .
+cp "$root/benches/model_va_sparams.sp" .
 simulate model_va_sparams.sp model.s2p
-simulate model_va_noise.sp model_noise.dat
+if [ "$mode" = full ]; then
+  cp "$root/benches/model_va_noise.sp" .
+  simulate model_va_noise.sp model_noise.dat
+fi
 
 model_tones=()
-for level in $levels; do
-  level_deck model_va_twotone "$level"
-  simulate "model_va_twotone_m${level#-}.sp" "twotone_m${level#-}.dat"
-  mv "twotone_m${level#-}.dat" "model_twotone_m${level#-}.dat"
-  model_tones+=("model_twotone_m${level#-}.dat")
-done
+if [ "$twotone" = yes ]; then
+  cp "$root/benches/model_va_twotone.sp" .
+  for level in $levels; do
+    level_deck model_va_twotone "$level"
+    simulate "model_va_twotone_m${level#-}.sp" "twotone_m${level#-}.dat"
+    mv "twotone_m${level#-}.dat" "model_twotone_m${level#-}.dat"
+    model_tones+=("model_twotone_m${level#-}.dat")
+  done
+fi
 
-(cd "$root" && python3 -m rfmeasure.model_fit report "${model_tones[@]}") || fail "the model's figures could not be read"
+(cd "$root" && python3 -m rfmeasure.model_fit report "${noise_flag[@]}" "${model_tones[@]}") || fail "the model's figures could not be read"

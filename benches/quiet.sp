@@ -34,8 +34,11 @@ ikicko 0 o pulse(0 1m 250p 0.1p 0.1p 0.9p 10n)
 * Trap integration, because gear damps the tanks and would hide a weakly damped mode.
 * The 0.2 ps step holds a 200 GHz mode at 25 points a period. KLU took 236 s against 282 s
 * at tt for the same decay to 0.002 dB (signoff sim, 23 December 2026).
+* The record ends at 1.5 ns, the shortest that keeps the report's two 0.5 ns windows apart.
+* A slowly decaying mode has less time to fall there than on the earlier 5 ns record, so the
+* 40 dB bar is the stricter for it.
 .option method=trap klu
-.tran 0.2p 5n 0 0.2p
+.tran 0.2p 1.5n 0 0.2p
 
 .control
 run

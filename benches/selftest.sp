@@ -20,10 +20,24 @@ iiref 0 iref 50u
 riref iref 0 10meg
 ciref iref 0 1p
 
+* test clock
+* The clock is a digital source straight into the sequencer, so its edges add no analog
+* timepoints. Its analog edges through a bridge cost a third of the session's timepoints,
+* and the sequencer, which is RTL here, is all that the clock drives.
+vclkrate clkrate 0 1
+aclk clkrate dclk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[{1/period} {1/period}] duty_cycle=0.5 init_phase=90 rise_delay=1p fall_delay=1p
+
+* solver breakpoints on the clock edges where the sequencer's outputs change
+* The co-simulator cannot step back. A timestep rejected after it had taken such an edge sent
+* ngspice behind it ("time reversal" at the end of each test at ss_cold), and a breakpoint on
+* the edge ends an accepted step exactly there. test_en rises on the third rising edge after
+* test_start, the selections change 16 to 40 cycles later and test_done rises at 43.
+vedges edges 0 pwl(0 0 {16*period} 0 {20*period} 0 {24*period} 0 {28*period} 0 {32*period} 0 {36*period} 0 {40*period} 0 {43*period} 0 {tcase} 0) r=0 td={tfirst+325n}
+redges edges 0 1meg
+
 * tester pins
 * The sequencer's own pins are loaded by an estimate of their input capacitance.
-vclk clksrc 0 pulse(0 {vdd} 25n 1n 1n 49n {period})
-rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 200n 0 201n {vdd})
 rrst rstsrc rst_n 1k
 vpd pdsrc 0 pwl(0 0 10n {vdd} 300n {vdd} 301n 0)
@@ -33,7 +47,6 @@ rstart startsrc test_start 1k
 * With wake=1, pd also rises after every verdict and falls again 300 ns before the next start,
 * so each test begins from power-down (the wake check, run by hand at ss_cold).
 vwake pdwake pdsrc pulse(0 {wake*vdd} {tfirst+tverdict+60n} 1n 1n {max(tcase-tverdict-0.3u, 100n)} {tcase})
-xwclk clk vss cparasitic c=10f
 xwrst rst_n vss cparasitic c=10f
 xwpd pd vss cparasitic c=10f
 xwstart test_start vss cparasitic c=10f
@@ -42,7 +55,7 @@ xwstart test_start vss cparasitic c=10f
 .model tobits adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=0.2n t_fall=0.2n
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/lna60_seq.vvp"]
-ain [clk rst_n pd test_start cmp] [dclk drst_n dpd dstart dcmp] tobits
+ain [rst_n pd test_start cmp] [drst_n dpd dstart dcmp] tobits
 aseq [dclk drst_n dpd dstart dcmp] [dtest_en dsel_hi dtest_done dsel2 dsel1 dsel0 dpass2 dpass1 dpass0] seq
 aout [dtest_en dsel_hi dsel2 dsel1 dsel0 dtest_done dpass2 dpass1 dpass0] [test_en_d sel_hi_d sel2_d sel1_d sel0_d test_done pass2 pass1 pass0] toanalog
 xbtest test_en test_en_d vdd vss sg13g2_buf_1
@@ -80,6 +93,9 @@ bfault3 tst3 vss i={-inom3}*v(case3)*v(test_en)/{vdd}
 .tran 50n {tstop}
 
 .control
+* XSPICE cuts trtol to 1 whenever a deck holds A devices. The default of 7 halves the
+* session's timepoints and moved the margin by under 1 uV at tt.
+set xtrtol=7
 save v(vdd) v(test_en) v(xwindow.plus) v(xwindow.minus) v(pass0) v(pass1) v(pass2) v(test_done)
 run
 let input = v(xwindow.plus) - v(xwindow.minus)

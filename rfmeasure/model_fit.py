@@ -251,31 +251,34 @@ def nf_db_at_centre(frequency, factor):
     return float(10 * np.log10(factor[nearest]))
 
 
-def fit(folder, twotone, corner):
+def fit(folder, twotone, corner, noise=True):
+    """Parameters from the circuit's runs. Without two-tone runs g3 is 0, and without
+    the noise run both noise currents are 0, which leaves the model's S-parameters as they are."""
     network = read_two_port(folder / "circuit.s2p")
     parameters = fit_linear(network.f, network.s)
+    figures = {"circuit_s21_db": s21_db(network.f, network.s, CENTRE)}
 
-    frequency, factor = noise_factor_of_run(folder / "circuit_noise.dat")
-    parameters["nin"], parameters["nout"] = fit_noise(parameters, frequency, factor)
+    parameters["nin"] = parameters["nout"] = 0.0
+    if noise:
+        frequency, factor = noise_factor_of_run(folder / "circuit_noise.dat")
+        parameters["nin"], parameters["nout"] = fit_noise(parameters, frequency, factor)
+        figures["circuit_nf_db"] = nf_db_at_centre(frequency, factor)
 
-    paths = [folder / name for name in twotone]
-    slope = im3_slope(paths)
-    parameters["g3"] = fit_cubic(parameters, paths)
+    parameters["g3"] = 0.0
+    if twotone:
+        paths = [folder / name for name in twotone]
+        figures["circuit_im3_slope"] = im3_slope(paths)
+        parameters["g3"] = fit_cubic(parameters, paths)
+        figures["circuit_iip3_dbm"] = iip3_dbm(paths)
 
     write_parameters(folder / "lna60_model.params", parameters, corner)
-    return {
-        "circuit_s21_db": s21_db(network.f, network.s, CENTRE),
-        "circuit_nf_db": nf_db_at_centre(frequency, factor),
-        "circuit_iip3_dbm": iip3_dbm(paths),
-        "circuit_im3_slope": slope,
-    }
+    return figures
 
 
-def report(folder, twotone):
+def report(folder, twotone, noise=True):
     circuit = read_two_port(folder / "circuit.s2p")
     model = read_two_port(folder / "model.s2p")
     gain = s21_db(model.f, model.s, CENTRE)
-    frequency, factor = noise_factor_of_run(folder / "model_noise.dat")
     # The fit is exact at 60 GHz, so the band's edges show how far the model drifts
     band = (circuit.f >= 57e9 - 1) & (circuit.f <= 64e9 + 1)
     if band.sum() < 2:
@@ -285,9 +288,12 @@ def report(folder, twotone):
         "s21_db": gain,
         "s21_error_db": abs(gain - s21_db(circuit.f, circuit.s, CENTRE)),
         "s21_band_error_db": max(drift),
-        "nf_db": nf_db_at_centre(frequency, factor),
     }
-    figures.update(model_intercept([folder / name for name in twotone]))
+    if noise:
+        frequency, factor = noise_factor_of_run(folder / "model_noise.dat")
+        figures["nf_db"] = nf_db_at_centre(frequency, factor)
+    if twotone:
+        figures.update(model_intercept([folder / name for name in twotone]))
     return figures
 
 
@@ -311,15 +317,17 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     fitting = commands.add_parser("fit", help="fit the model to circuit.s2p, circuit_noise.dat and the two-tone runs, and write lna60_model.params")
     fitting.add_argument("--corner", default="unnamed", help="corner named in the parameter file")
-    fitting.add_argument("twotone", nargs="+", help="two-tone records of the circuit")
+    fitting.add_argument("--no-noise", action="store_true", help="no noise run: both noise currents are 0")
+    fitting.add_argument("twotone", nargs="*", help="two-tone records of the circuit; none leaves g3 at 0")
     reporting = commands.add_parser("report", help="figures of the model's runs, model.s2p, model_noise.dat and its two-tone runs")
-    reporting.add_argument("twotone", nargs="+", help="two-tone records of the model")
+    reporting.add_argument("--no-noise", action="store_true", help="no noise run of the model")
+    reporting.add_argument("twotone", nargs="*", help="two-tone records of the model; none gives no IIP3")
     arguments = parser.parse_args()
 
     if arguments.command == "fit":
-        main_guard(lambda: fit(run_folder(), arguments.twotone, arguments.corner))
+        main_guard(lambda: fit(run_folder(), arguments.twotone, arguments.corner, not arguments.no_noise))
     else:
-        main_guard(lambda: report(run_folder(), arguments.twotone))
+        main_guard(lambda: report(run_folder(), arguments.twotone, not arguments.no_noise))
 
 
 if __name__ == "__main__":

@@ -152,6 +152,31 @@ def test_fit_command_writes_the_parameters(results):
         assert float(written[name]) == pytest.approx(value, rel=1e-2), name
 
 
+def written_parameters(folder):
+    lines = (folder / "lna60_model.params").read_text().splitlines()
+    return {name: float(value) for name, value in (line[2:].split(";")[0].strip().split("=") for line in lines if line.startswith("+"))}
+
+
+def test_fit_without_two_tones_leaves_g3_at_zero(results):
+    done = fit_command(results, "fit", "--corner", "ss_hot")
+    assert done.returncode == 0, done.stderr
+    assert set(figures(done.stdout)) == {"circuit_s21_db", "circuit_nf_db"}
+    written = written_parameters(results)
+    assert written["g3"] == 0
+    assert written["nout"] == pytest.approx(KNOWN["nout"], rel=1e-2)
+
+
+def test_gain_fit_needs_no_noise_run(results):
+    (results / "circuit_noise.dat").unlink()
+    done = fit_command(results, "fit", "--no-noise")
+    assert done.returncode == 0, done.stderr
+    assert set(figures(done.stdout)) == {"circuit_s21_db"}
+    written = written_parameters(results)
+    assert written["nin"] == written["nout"] == written["g3"] == 0
+    for name in LINEAR:
+        assert written[name] == pytest.approx(KNOWN[name], rel=1e-2), name
+
+
 @pytest.mark.parametrize("missing", ["circuit.s2p", "circuit_noise.dat", "circuit_twotone_m40.dat"])
 def test_missing_result_fails(results, missing):
     (results / missing).unlink()
@@ -240,6 +265,22 @@ def test_report_command_on_the_model(model_runs):
     assert values["s21_db"] == pytest.approx(20 * np.log10(abs(admittance_to_s(model_admittance(KNOWN, [60e9]))[0, 1, 0])), abs=0.01)
     assert values["s21_error_db"] > 1
     assert np.isfinite(values["nf_db"]) and np.isfinite(values["iip3_dbm"])
+
+
+def test_gain_report_reads_the_s_parameters_alone(model_runs, tmp_path):
+    folder = tmp_path / "gain"
+    folder.mkdir()
+    shutil.copy(model_runs / "model.s2p", folder)
+    write_touchstone(folder / "circuit.s2p", KNOWN)
+    done = fit_command(folder, "report", "--no-noise")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert set(values) == {"s21_db", "s21_error_db", "s21_band_error_db"}
+    assert values["s21_error_db"] < 0.01
+
+    (folder / "model.s2p").unlink()
+    done = fit_command(folder, "report", "--no-noise")
+    assert done.returncode == 1 and "model.s2p: no such file" in done.stderr
 
 
 def test_diverging_model_run_gives_no_intercept(records, tmp_path, capsys):
