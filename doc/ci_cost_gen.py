@@ -33,6 +33,13 @@ AIM = 0.75
 TIMEOUT_FACTOR = 4
 DEFAULT_MINUTES = 30
 
+# Benches whose run differs by corner by design, with the corner that stands for the others
+# (the model bench runs the transistors' two tones at tt alone)
+OTHER_CORNER = {"model": "ss_hot"}
+
+# The bench whose mismatch samples measure signoff's own work for one invocation
+OVERHEAD_BENCH = ("signoff/lna60.toml", "sparams")
+
 
 class CostError(Exception):
     pass
@@ -52,7 +59,8 @@ def load(path):
 
 
 def runs_in_ci(config):
-    """{bench: (runs, how)}: the (corner, sample) points of every row, shared between rows, and the fault reruns."""
+    """{bench: (runs at tt, runs elsewhere, how)}: the (corner, sample) points of every row, shared
+    between rows, and the fault reruns."""
     corners = [corner["name"] for corner in config.get("corner", [])]
     typical = next((corner["name"] for corner in config.get("corner", []) if corner.get("process") == "tt"), corners[0])
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
@@ -68,19 +76,21 @@ def runs_in_ci(config):
         used = [row for row in rows.values() if row.get("figure", "").split(".")[0] == name]
         nominal = set().union(*(points(row) for row in used if not row.get("samples")))
         sampled = set().union(*(points(row) for row in used if row.get("samples")))
-        faults = []
+        reruns = []
         for fault in config.get("fault", []):
             target = fault.get("fails", "")
             if target.startswith("spec:") and rows.get(target[5:], {}).get("figure", "").split(".")[0] == name:
-                faults.append((Path(fault["patch"]).stem, len(points(rows[target[5:]]))))
+                reruns.append((Path(fault["patch"]).stem, points(rows[target[5:]])))
+        everything = list(nominal | sampled) + [point for _, points_ in reruns for point in points_]
+        at_tt = sum(1 for corner, _ in everything if corner == typical)
         how = []
         if nominal:
             how.append(f"{len({corner for corner, _ in nominal})} corners")
         if sampled:
             samples = len({seed for _, seed in sampled})
             how.append(f"{samples} samples at {len({corner for corner, _ in sampled})} corners")
-        how += [f"fault {stem} at {count}" for stem, count in faults]
-        counted[name] = (len(nominal | sampled) + sum(count for _, count in faults), ", ".join(how) or "no row")
+        how += [f"fault {stem} at {len(points_)}" for stem, points_ in reruns]
+        counted[name] = (at_tt, len(everything) - at_tt, ", ".join(how) or "no row")
     return counted
 
 
@@ -130,12 +140,23 @@ class ExtractionTimer:
         return total
 
 
-def sim(config, bench, out, log, timer):
-    """One lone run of a bench at tt, without mismatch samples, less its extraction."""
+def sim(config, bench, out, log, timer, corner="tt", samples=0):
+    """CPU of a lone `signoff sim` of a bench at one corner, on one core, less its extraction."""
     timer.take()
-    seconds = cpu_seconds(["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "-j", "1", "--out", str(out)],
+    seconds = cpu_seconds(["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", str(out)],
                           log=log, env=timer.environment)
     return seconds - timer.take()
+
+
+def overhead(work, timer):
+    """signoff's own work for one invocation of `signoff sim`, which CI spends once a configuration.
+
+    The bench runs once at tt, then with two mismatch samples beside the nominal run, and the
+    difference gives the CPU of one run."""
+    config, bench = OVERHEAD_BENCH
+    one = sim(config, bench, work / "overhead_1", work / "overhead_1.log", timer)
+    three = sim(config, bench, work / "overhead_3", work / "overhead_3.log", timer, samples=2)
+    return one - (three - one) / 2
 
 
 def reference_minutes(work):
@@ -178,15 +199,24 @@ def measure(work, reference):
     seconds = cpu_seconds([sys.executable, "-m", "pytest", "-q", "tests"], log=work / "pytest.log")
     entries.append(("test", "pytest", "", seconds, 1, "once", None))
 
+    base = overhead(work, timer)
+    entries.append(("signoff", "signoff's own work for one invocation", "", base, len(CONFIGS), "once a configuration", None))
     for config in CONFIGS:
         settings = load(config)
         counts = runs_in_ci(settings)
         for bench in settings.get("bench", []):
             name = bench["name"]
+            minutes = bench.get("minutes", DEFAULT_MINUTES)
+            at_tt, elsewhere, how = counts[name]
             out = work / Path(config).stem / name
-            seconds = sim(config, name, out, work / f"{Path(config).stem}.{name}.log", timer)
-            runs, how = counts[name]
-            entries.append(("bench", name, Path(config).stem, seconds, runs, how, bench.get("minutes", DEFAULT_MINUTES)))
+            seconds = sim(config, name, out, work / f"{Path(config).stem}.{name}.log", timer) - base
+            if name in OTHER_CORNER:
+                other = OTHER_CORNER[name]
+                entries.append(("bench", f"{name} at tt", Path(config).stem, seconds, at_tt, how, minutes))
+                seconds = sim(config, name, Path(f"{out}_{other}"), work / f"{Path(config).stem}.{name}.{other}.log", timer, corner=other) - base
+                entries.append(("bench", f"{name} at the other corners, as at {other}", Path(config).stem, seconds, elsewhere, how, minutes))
+            else:
+                entries.append(("bench", name, Path(config).stem, seconds, at_tt + elsewhere, how, minutes))
     return entries
 
 
@@ -204,9 +234,13 @@ def table(entries, reference, commit):
         "Its CPU time (user and system, every child process) is multiplied by the runs that CI makes of it, "
         "which are counted from the configurations: one run for each corner and mismatch sample that its rows need, shared between rows, "
         "and one for each corner at which a planted fault reruns a row. "
-        "The extraction that `signoff sim` makes for a bench on the extracted core (Magic and Netgen, timed apart) is taken off its figure, because CI extracts once a configuration. "
+        "Two parts of a `signoff sim` are taken off each bench's figure, because CI spends them once a configuration: "
+        "the extraction of a bench on the extracted core (Magic and Netgen, timed apart by shims on PATH), "
+        "and signoff's own work for the invocation, measured as a lone run of the sparams bench less one of its runs, "
+        "which its two mismatch samples measure. "
+        f"A bench whose run differs by corner by design ({', '.join(OTHER_CORNER)}) is also run at one other corner, which stands for the rest. "
         "A mismatch sample is counted at the cost of the nominal run. "
-        "The package installs of `.ci/run` and the datasheet step are not measured.",
+        "The package installs of `.ci/run`, the planted faults' copies of the project and the datasheet step are not measured.",
         "",
         "| Group | Item | Configuration | CPU s, one run | Runs in CI | How | CPU min in CI | Time-out (min) | Time-out over run |",
         "|---|---|---|---|---|---|---|---|---|",

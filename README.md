@@ -123,7 +123,7 @@ The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It runs trap integration and agrees with S21 within 0.08 dB at every corner.
 
-The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB. A quiet run took 6 to 7 minutes a corner in the CI run of 23 December 2026 on commit 83cc2f6, beside the other benches, because the extracted core's 630 MOS devices are evaluated at every step.
+The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 1.5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The decay is the peak of the half nanosecond after the last kick over the peak of the record's last half nanosecond, so the 1.5 ns record is the shortest on which the two windows stay apart, and a stricter bar for a slowly decaying mode than the 5 ns record that the bench ran before. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB.
 
 Further figures printed by the benches on the extracted core, in the same sign-off run:
 
@@ -170,14 +170,14 @@ On a fresh machine these two commands do all the set-up:
 
 ```
 bash .ci/run     # installs the packages, builds the sequencer and the layout, runs the tests (make test)
-make main        # S-parameters and noise of the LNA at tt, Touchstone file in build/results
+make main        # nominal S-parameters and noise of the LNA at tt, their files in build/results
 ```
 
-The test command is `make test`. It runs the measurement package's tests with pytest, then `signoff run` on each configuration in `signoff/`, and prints the pending list. Other targets run one bench at one corner (`CORNER=ss_hot`, default tt):
+The test command is `make test`. It runs the measurement package's tests with pytest, then `signoff run` on each configuration in `signoff/`, every one of them even after one fails, prints each configuration's verdict again, and prints the pending list. It fails if any configuration failed. Other targets run one bench at one corner (`CORNER=ss_hot`, default tt). `make main`, `make sparams` and `make noise` run the nominal bench alone, without mismatch samples, print its figures and always leave their file in `build/results`. They fail only when a run fails or a nominal figure misses.
 
 | Target | Runs |
 |---|---|
-| `make sparams` | S-parameters from 1 to 120 GHz, `build/results/lna60_CORNER.s2p` |
+| `make sparams` | S-parameters from 1 to 200 GHz, `build/results/lna60_CORNER.s2p` |
 | `make noise` | noise figure at 60 GHz, noise from 50 to 70 GHz in `build/results/noise_CORNER.dat` |
 | `make model` | the Verilog-A model fitted to the extracted core, `.osdi` and parameters in `build/model` |
 | `make function` | the whole circuit from power-up with a 60 GHz tone |
@@ -196,6 +196,7 @@ These need no corner:
 | `make schematic` | the core's schematic with estimated wire loads, `build/schematic/lna60_core.spice`, for the self-test deck |
 | `make crossings` | the shortest bench of each block at the six crossings, recorded in `doc/crossings.md` (not in CI) |
 | `make mismatch` | sparams and noise over 30 mismatch samples at the two passive crossings (not in CI) |
+| `make ci-cost` | each bench once at tt, alone, into the cost table `doc/ci_cost.md` (about 20 minutes on one core, not in CI) |
 | `make coil-metal` | Q3's current with every coil's DC resistance at a quarter and four times its value, four corners (not in CI) |
 
 The measurement code (S-parameter reduction, K, Delta, noise figure and tone gain) is the Python package `rfmeasure`, tested in `tests/` against a matched attenuator, a unilateral amplifier, a published example and mismatched output ports. `tests/test_passives.py` holds the coil and line models' DC resistance and Q from 10 to 200 GHz. `tests/test_copies.py` fails when a bench wires the core or the network otherwise than the design. The planted faults are patches in `tests/faults/` that the sign-off run applies to a copy: a coil of the x branch entered ten times too large, caught by the nf row, a missing via stack at Q2's base, caught by LVS, the first output coil entered ten times too large, caught by the model's own gain (row model_gain), and a dropped stage of the cmp synchroniser, caught by the logic bench. Design failures met on the way are described in `doc/failures/`, and the findings of the design review in `doc/design_review.rst`.
