@@ -90,7 +90,9 @@ bfault3 tst3 vss i={-inom3}*v(case3)*v(test_en)/{vdd}
 * Solver tolerance for this deck only: the figures are comparator decisions and margins of
 * tens of mV, and reltol=1e-3 cuts the CPU time of the session by about 40%.
 .options reltol=1e-3
-.tran 50n {tstop}
+
+* A settled session takes 100 ns steps, two to a clock cycle at most.
+.tran 100n {tstop}
 
 .control
 * XSPICE cuts trtol to 1 whenever a deck holds A devices. The default of 7 halves the

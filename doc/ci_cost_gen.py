@@ -37,9 +37,6 @@ DEFAULT_MINUTES = 30
 # (the model bench runs the transistors' two tones at tt alone)
 OTHER_CORNER = {"model": "ss_hot"}
 
-# The bench whose mismatch samples measure signoff's own work for one invocation
-OVERHEAD_BENCH = ("signoff/lna60.toml", "sparams")
-
 
 class CostError(Exception):
     pass
@@ -141,22 +138,32 @@ class ExtractionTimer:
 
 
 def sim(config, bench, out, log, timer, corner="tt", samples=0):
-    """CPU of a lone `signoff sim` of a bench at one corner, on one core, less its extraction."""
+    """CPU of a lone `signoff sim` of a bench at one corner, on one core, less its extraction,
+    and the count of runs it made."""
     timer.take()
     seconds = cpu_seconds(["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", str(out)],
                           log=log, env=timer.environment)
-    return seconds - timer.take()
+    seconds -= timer.take()
+    runs = [folder for folder in (out / "spec" / bench).glob("*") if folder.is_dir()]
+    if not runs:
+        raise CostError(f"signoff sim of {bench} at {corner} left no run folder in {out}")
+    return seconds, len(runs)
 
 
-def overhead(work, timer):
-    """signoff's own work for one invocation of `signoff sim`, which CI spends once a configuration.
+def per_run(config, bench, out, log, timer, sampled, corner="tt"):
+    """CPU of one run, and signoff's own work for the invocation.
 
-    The bench runs once at tt, then with two mismatch samples beside the nominal run, and the
-    difference gives the CPU of one run."""
-    config, bench = OVERHEAD_BENCH
-    one = sim(config, bench, work / "overhead_1", work / "overhead_1.log", timer)
-    three = sim(config, bench, work / "overhead_3", work / "overhead_3.log", timer, samples=2)
-    return one - (three - one) / 2
+    A bench with rows over mismatch also runs with two samples, and the difference between the
+    two invocations is the runs' alone. For any other bench the whole invocation is counted,
+    an upper bound by signoff's own work."""
+    seconds, runs = sim(config, bench, out, log, timer, corner)
+    if not sampled:
+        return seconds / runs, None
+    more, more_runs = sim(config, bench, Path(f"{out}_samples"), Path(f"{log}.samples"), timer, corner, samples=2)
+    if more_runs <= runs:
+        raise CostError(f"{bench}: two samples made no more runs than none")
+    run = (more - seconds) / (more_runs - runs)
+    return run, seconds - runs * run
 
 
 def reference_minutes(work):
@@ -199,8 +206,7 @@ def measure(work, reference):
     seconds = cpu_seconds([sys.executable, "-m", "pytest", "-q", "tests"], log=work / "pytest.log")
     entries.append(("test", "pytest", "", seconds, 1, "once", None))
 
-    base = overhead(work, timer)
-    entries.append(("signoff", "signoff's own work for one invocation", "", base, len(CONFIGS), "once a configuration", None))
+    base = None
     for config in CONFIGS:
         settings = load(config)
         counts = runs_in_ci(settings)
@@ -208,15 +214,21 @@ def measure(work, reference):
             name = bench["name"]
             minutes = bench.get("minutes", DEFAULT_MINUTES)
             at_tt, elsewhere, how = counts[name]
+            sampled = "samples" in how
             out = work / Path(config).stem / name
-            seconds = sim(config, name, out, work / f"{Path(config).stem}.{name}.log", timer) - base
+            log = work / f"{Path(config).stem}.{name}.log"
+            seconds, own = per_run(config, name, out, log, timer, sampled)
+            if own is not None:
+                base = own if base is None else max(base, own)
             if name in OTHER_CORNER:
                 other = OTHER_CORNER[name]
                 entries.append(("bench", f"{name} at tt", Path(config).stem, seconds, at_tt, how, minutes))
-                seconds = sim(config, name, Path(f"{out}_{other}"), work / f"{Path(config).stem}.{name}.{other}.log", timer, corner=other) - base
+                seconds, _ = per_run(config, name, Path(f"{out}_{other}"), Path(f"{log}.{other}"), timer, sampled, other)
                 entries.append(("bench", f"{name} at the other corners, as at {other}", Path(config).stem, seconds, elsewhere, how, minutes))
             else:
                 entries.append(("bench", name, Path(config).stem, seconds, at_tt + elsewhere, how, minutes))
+    if base is not None:
+        entries.append(("signoff", "signoff's own work for one invocation, the largest of the benches over mismatch", "", base, len(CONFIGS), "once a configuration", None))
     return entries
 
 
@@ -234,12 +246,13 @@ def table(entries, reference, commit):
         "Its CPU time (user and system, every child process) is multiplied by the runs that CI makes of it, "
         "which are counted from the configurations: one run for each corner and mismatch sample that its rows need, shared between rows, "
         "and one for each corner at which a planted fault reruns a row. "
-        "Two parts of a `signoff sim` are taken off each bench's figure, because CI spends them once a configuration: "
-        "the extraction of a bench on the extracted core (Magic and Netgen, timed apart by shims on PATH), "
-        "and signoff's own work for the invocation, measured as a lone run of the sparams bench less one of its runs, "
-        "which its two mismatch samples measure. "
+        "The extraction that `signoff sim` makes for a bench on the extracted core (Magic and Netgen, timed apart by shims on PATH) "
+        "is taken off its figure, because CI extracts once a configuration. "
+        "A bench with rows over mismatch also runs with two mismatch samples, and the difference between the two invocations gives the CPU of one run, "
+        "so signoff's own work for the invocation is counted apart. "
+        "For every other bench the whole invocation is counted, which overstates its run by that work (a few seconds). "
         f"A bench whose run differs by corner by design ({', '.join(OTHER_CORNER)}) is also run at one other corner, which stands for the rest. "
-        "A mismatch sample is counted at the cost of the nominal run. "
+        "Every mismatch sample is counted at the cost of those two samples. "
         "The package installs of `.ci/run`, the planted faults' copies of the project and the datasheet step are not measured.",
         "",
         "| Group | Item | Configuration | CPU s, one run | Runs in CI | How | CPU min in CI | Time-out (min) | Time-out over run |",
