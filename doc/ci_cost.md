@@ -8,25 +8,25 @@ Each bench was run once at tt, alone and on one core, with `signoff sim CONFIG B
 |---|---|---|---|---|---|---|---|---|
 | build | sequencer, schematic and layout (make rtl schematic layout) |  | 2.9 | 1 | once | 0.0 |  |  |
 | layout | DRC | lna60_core | 22.4 | 1 | once | 0.4 |  |  |
-| layout | LVS | lna60_core | 5.2 | 2 | once, and 1 layout fault | 0.2 |  |  |
-| layout | extraction | lna60_core | 4.7 | 2 | once a configuration | 0.2 |  |  |
+| layout | LVS | lna60_core | 5.2 | 2 | once | 0.2 |  |  |
+| layout | extraction | lna60_core | 4.7 | 2 | once | 0.2 |  |  |
 | test | pytest |  | 74.3 | 1 | once | 1.2 |  |  |
-| bench | sparams | lna60 | 2.2 | 124 | 4 corners, 30 samples at 4 corners | 4.6 | 30 | 816 |
-| bench | sparams_schematic | lna60 | 1.8 | 4 | 4 corners | 0.1 | 30 | 986 |
-| bench | noise_schematic | lna60 | 1.8 | 4 | 4 corners | 0.1 | 30 | 995 |
+| bench | sparams | lna60 | 2.2 | 124 | 4 corners, 30 samples at 4 corners | 4.5 | 30 | 818 |
+| bench | sparams_schematic | lna60 | 1.8 | 4 | 4 corners | 0.1 | 30 | 1000 |
+| bench | noise_schematic | lna60 | 1.8 | 4 | 4 corners | 0.1 | 30 | 1000 |
 | bench | noise | lna60 | 2.2 | 128 | 4 corners, 30 samples at 4 corners, fault x_branch_coil_value at 4 | 4.7 | 30 | 818 |
 | bench | function | lna60 | 43.8 | 4 | 4 corners | 2.9 | 30 | 41 |
 | bench | model at tt | lna60 | 288.8 | 1 | 4 corners | 4.8 | 30 | 6 |
-| bench | model at the other corners, as at ss_hot | lna60 | 10.4 | 3 | 4 corners | 0.5 | 30 | 172 |
-| bench | model_s21 | lna60 | 4.5 | 8 | 4 corners, fault output_coil_value at 4 | 0.6 | 30 | 404 |
-| bench | flow | lna60 | 71.5 | 1 | 1 corners | 1.2 | 10 | 8 |
-| bench | selftest | lna60 | 7.0 | 120 | 30 samples at 4 corners | 14.1 | 30 | 256 |
+| bench | model at the other corners, as at ss_hot | lna60 | 10.4 | 3 | 4 corners | 0.5 | 30 | 173 |
+| bench | model_s21 | lna60 | 4.5 | 8 | 4 corners, fault output_coil_value at 4 | 0.6 | 30 | 400 |
+| bench | flow | lna60 | 71.5 | 1 | 1 corner | 1.2 | 10 | 8 |
+| bench | selftest | lna60 | 7.0 | 120 | 30 samples at 4 corners | 14.0 | 30 | 257 |
 | bench | loop | lna60 | 4.8 | 4 | 4 corners | 0.3 | 30 | 375 |
 | bench | quiet | lna60 | 61.9 | 4 | 4 corners | 4.1 | 30 | 29 |
-| bench | logic | lna60 | 1.4 | 2 | 1 corners, fault cmp_synchroniser_stage_dropped at 1 | 0.0 | 30 | 1285 |
-| bench | core_dc | lna60_core | 4.6 | 4 | 4 corners | 0.3 | 30 | 390 |
-| signoff | signoff's own work for one invocation, the largest of the benches over mismatch |  | 1.4 | 2 | once a configuration | 0.0 |  |  |
-| | **total** | | | | | **40.5** | | |
+| bench | logic | lna60 | 1.4 | 2 | 1 corner, fault cmp_synchroniser_stage_dropped at 1 | 0.0 | 30 | 1286 |
+| bench | core_dc | lna60_core | 4.6 | 4 | 4 corners | 0.3 | 30 | 391 |
+| signoff | signoff's own work for one invocation, the largest of the benches over mismatch |  | 1.4 | 2 | once | 0.0 |  |  |
+| | **total** | | | | | **40.4** | | |
 
 ## Budget
 
@@ -39,8 +39,9 @@ This machine is placed by the quiet bench as it landed on 3cfb714 (its 5 ns reco
 | Whole table, budget | 151 | 73 |
 | lna60's share | 110 | 53 |
 | Aim for the present benches | 82 | 40 |
-| This table | 84 | 40 |
+| The benches | 79 | 38 |
+| This table | 83 | 40 |
 
-The table is within lna60's share (40.5 against 53 CPU-minutes on this machine), and over the aim of 40.
+The table is within lna60's share (40.4 against 53.2 CPU-minutes on this machine), and the benches are within the aim (38.3 against 39.9).
 
 Every bench's time-out is at least 4 times its run in the table.
