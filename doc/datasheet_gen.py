@@ -83,6 +83,7 @@ SOURCE_BY_FIGURE = {
 }
 SOURCE_BY_BENCH = {
     "model": "model",
+    "model_s21": "model",
     "logic": "RTL",
     "flow": "routed gate-level netlist",
 }

@@ -175,7 +175,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - W1
      - CI failed on a clean clone of 3cfb714 on a slower machine of the developers' kind: the quiet bench gave no value at three corners, past its 10-minute time-out, and make stopped before the core's configuration ran. The run took 47 minutes and 315 CPU-minutes, which a 2-core machine could not finish inside CI's 120 minutes.
      - blocking
-     - A generated cost table of every bench (``make ci-cost``, ``doc/ci_cost.md``) within lna60's share of a budget derived from CI's limit, time-outs at least 4 times a run, and cheaper benches with no row, corner or sample cut: the self-test's clock as a digital source, trtol back to 7 and a 100 ns largest step, the quiet bench's 1.5 ns record, the transistors' two tones at tt only, and the model's own gain on a short bench. Every configuration runs even after one fails. CI_RUN_W1
+     - A generated cost table of every bench (``make ci-cost``, ``doc/ci_cost.md``) within lna60's share of a budget derived from CI's limit, time-outs at least 4 times a run, and cheaper benches with no row, corner or sample cut: the self-test's clock as a digital source, trtol back to 7 and a 100 ns largest step, the quiet bench's 1.5 ns record, the transistors' two tones at tt only, and the model's own gain on a short bench. Every configuration runs even after one fails. CI on a clean clone of 1887a91 took 9.3 minutes and 47.8 CPU-minutes on 8 cores, against 29 minutes and 177 to 194 CPU-minutes for the landed design on the same kind of machine.
      - cost table, ``.ci/run``'s closing CPU figure, the note on CI past the quiet bench's time-out
    * - W6
      - The model bench took about 10 minutes a corner on the slower machine, and the output-coil fault reran it at every corner, about 80 CPU-minutes together, for a stretch IIP3 row and a small-signal fault.

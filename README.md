@@ -64,7 +64,7 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit CI_COMMIT (CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 1887a91 (9.3 minutes of wall time and 47.8 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|

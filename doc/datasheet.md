@@ -67,7 +67,7 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 
 ## Performance
 
-Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 05:03 UTC with verdicts OPEN and PASS (signoff 1.6c).
+Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 09:20 UTC with verdicts OPEN and PASS (signoff 1.6c).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | Correct 3-bit verdicts of 7 cases (nominal, +35% and -35% on each stage), untrimmed | at least 7 | schematic | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | met on the schematic |
 | S21 at 60 GHz, Verilog-A model against extracted transistors (dB) | at most 1 | model | 0 | 0 | 0 | 0 | met |
 | Noise figure at 60 GHz, typical corner (dB), stretch | at most 5 | extracted layout | 3.744 |  |  |  | met |
-| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | -8.288 | -9.551 | -6.805 | -8.399 | met |
+| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | not measured | not measured | not measured | not measured | not measured |
 | Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 87431 at the bounding box of lna60_core |
 | Failed checks of the sequencer's self-checking bench | at most 0 | RTL | 0 |  |  |  | met |
 | Outputs unknown after reset | at most 0 | RTL | 0 |  |  |  | met |
@@ -94,7 +94,7 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | Violations left by the detailed router | at most 0 | routed layout | 0 |  |  |  | met |
 | Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.2980 | 0.2968 | 0.2431 | 0.3737 | met |
 | Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 8.944 | 9.532 | 11.62 | 6.568 | met |
-| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 93.09 | 92.51 | 94.36 | 94.16 | met |
+| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 68.83 | 67.68 | 69.74 | 70.06 | met |
 | Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.92 | -11.49 | -11.86 | met |
 | Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 263.9 | 432.7 | 601.9 | 108.6 | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz | at least 1 | extracted layout | 1.008 | 1.008 | 1.008 | 1.008 | met |
@@ -129,11 +129,11 @@ Each sample runs the seven test cases (nominal, and 35% over and under on each s
 
 ![S-parameters](plots/sparams.png)
 
-S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 05:03 UTC). The shaded band is 57 to 64 GHz.
+S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 09:20 UTC). The shaded band is 57 to 64 GHz.
 
 ![Noise figure](plots/nf.png)
 
-Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 05:03 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
+Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 09:20 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
 
 ![Layout of lna60_core](layout.png)
 
