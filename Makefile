@@ -154,3 +154,9 @@ datasheet: setup
 # machine, so it takes about 20 minutes on one core. Outside CI.
 ci-cost: setup rtl schematic layout
 	python3 doc/ci_cost_gen.py
+
+# How far each RF row moves with each stage's current and size, at the four corners on the
+# extracted core, into doc/sensitivity.md. About 10 CPU-minutes. Outside CI.
+.PHONY: sensitivity
+sensitivity: setup layout
+	python3 doc/sensitivity_gen.py

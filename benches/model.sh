@@ -87,7 +87,7 @@ simulate() {
 # transistors: S-parameters, noise and two tones
 # The sign-off decks serve as they are, the S-parameters on a finer grid around 60 GHz.
 circuit_deck sparams > model_sparams.sp
-replace_line model_sparams.sp "sp lin 200 1g 200g" "sp lin 81 50g 70g"
+replace_line model_sparams.sp "sp lin 399 1g 200g" "sp lin 81 50g 70g"
 replace_line model_sparams.sp "wrs2p lna60.s2p" "wrs2p circuit.s2p"
 simulate model_sparams.sp circuit.s2p
 if [ "$mode" = full ]; then

@@ -32,7 +32,8 @@ let ic_q1_ma = -1000*i(l.xnetwork.xlx.xwinding.louter)
 let ic_q2_ma = -1000*i(l.xnetwork.xly.xwinding.louter)
 let ic_q3_ma = -1000*i(l.xnetwork.xlo.xwinding.louter)
 print ic_q1_ma ic_q2_ma ic_q3_ma
-sp lin 200 1g 200g
+* 0.5 GHz steps, so that the band's extremes are read and not stepped over
+sp lin 399 1g 200g
 wrs2p lna60.s2p
 .endc
 

@@ -84,3 +84,18 @@ def s11_max_db(frequency, s, start, stop):
 
 def s22_max_db(frequency, s, start, stop):
     return largest_db(frequency, s[:, 1, 1], start, stop)
+
+
+def s21_band_db(frequency, s, start, stop):
+    """Least and largest |S21| in the band in dB, band edges included by interpolation."""
+    values = s[:, 1, 0]
+    inside = np.abs(values[band_mask(frequency, start, stop)])
+    edges = [np.abs(interpolate(frequency, values, edge)) for edge in (start, stop)]
+    magnitudes = np.concatenate((inside, edges))
+    return float(to_db(np.min(magnitudes))), float(to_db(np.max(magnitudes)))
+
+
+def peak_frequency(frequency, s, start, stop):
+    """Frequency of the largest |S21| in the band's sweep points."""
+    mask = band_mask(frequency, start, stop)
+    return float(frequency[mask][np.argmax(np.abs(s[mask, 1, 0]))])

@@ -1,11 +1,12 @@
 import math
 
+import numpy as np
 import pytest
 
 from conftest import figures
 from rfmeasure import MeasurementError
 from rfmeasure.touchstone import read_two_port
-from rfmeasure.twoport import delta_max, k_min, s11_max_db, s21_db
+from rfmeasure.twoport import delta_max, k_min, peak_frequency, s11_max_db, s21_band_db, s21_db
 
 # The two files hold the same points, with the worst |S11| and |Delta| at
 # opposite ends of each band.
@@ -41,3 +42,33 @@ def test_missing_and_garbled_files_fail(cases, tmp_path, report):
 
     assert report("sparams_report", cases / "garbled.s2p", "lna60.s2p").returncode != 0
     assert report("sparams_report", None, "lna60.s2p").returncode != 0
+
+
+@pytest.mark.parametrize("low, high", [(5.0, 5.5), (5.5, 5.0)])
+def test_band_gain_picks_the_lower_edge_in_either_order(low, high):
+    frequency = np.array([1e9, 57e9, 60e9, 64e9, 120e9])
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 1, 0] = [2.0, low, 6.0, high, 1.0]
+    least, largest = s21_band_db(frequency, s, 57e9, 64e9)
+    assert least == pytest.approx(20 * math.log10(min(low, high)), abs=1e-9)
+    assert largest == pytest.approx(20 * math.log10(6.0), abs=1e-9)
+    assert peak_frequency(frequency, s, 50e9, 70e9) == 60e9
+
+
+def test_band_gain_between_points_reads_the_edges():
+    """A grid that straddles the band edges gives the edges by interpolation."""
+    frequency = np.array([56e9, 58e9, 63e9, 65e9])
+    s = np.zeros((4, 2, 2), dtype=complex)
+    s[:, 1, 0] = [3.0, 5.0, 5.0, 3.0]
+    least, _ = s21_band_db(frequency, s, 57e9, 64e9)
+    assert least == pytest.approx(20 * math.log10(4.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", FILES)
+def test_report_prints_the_band_gain(cases, report, name):
+    result = report("sparams_report", cases / name, "lna60.s2p")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["s21_min_db"] == pytest.approx(20 * math.log10(5.0), abs=1e-3)
+    assert values["s21_ripple_db"] == pytest.approx(20 * math.log10(6.0 / 5.0), abs=1e-3)
+    assert values["s21_peak_ghz"] == pytest.approx(60, abs=1e-6)
