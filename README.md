@@ -139,6 +139,18 @@ Further figures printed by the benches on the extracted core, in the same sign-o
 
 Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB and NF there rose from 4.62 to 5.08 dB. The damping of the main stage's loop costs about 0.55 dB of that (estimated on the schematic), and the rest comes with the RF MIM models, the larger drawn summing node and the retuned matches.
 
+### Stage currents and their budget
+
+The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. `make sensitivity` (`doc/sensitivity.md`, extracted core) measures how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller, as the area draw does, which moves its junction capacitances with its current). The spread of each current comes from the CI run on 1887a91, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean). The cost of a stage in a row is the row's change for a 10% change of current, scaled to 2.1 sigma, where the worst of 30 samples lies.
+
+| Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB) | S11 at ff_cold (dB) | S22 (dB) |
+|---|---|---|---|---|---|
+| Q1 | 7.6 to 12.9% (budget 13%) | Nx 10 against an Nx 1 reference | 0.43 | 1.23 | under 0.1 |
+| Q2 | 9.8 to 14.6% (budget 15%) | Nx 6 against an Nx 1 reference | 0.33 | 0.27 | under 0.1 |
+| Q3 | 4.8 to 5.4% (budget 6%) | Nx 8 against an Nx 1 reference, 50 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
+
+The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moves S22 by 1.3 to 1.6 dB at tt, ss_cold and ff_cold, because its collector junction capacitances tune the first output resonator. One draw of Q3's area is therefore worth about 2.9 dB of S22 at 2.1 sigma, against margins of 1.5 to 2.8 dB at nominal, which is why S22 misses over mismatch. In the same way Q1's size moves S11 by 1.0 to 1.6 dB for 10% (Q1's capacitance is part of the input match) and least S21 by up to 0.5 dB at ff_cold. Splitting a device into separate one-emitter instances averages their draws (3.5% for eight), which is the lever for S22 and S11. The currents' own costs add up (root sum of squares) to 0.61 dB of least S21 at ss_hot and 1.27 dB of S11 at ff_cold, so the band needs that much margin at ss_hot at nominal beyond what the sizes take.
+
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. At the crossings S22 misses at ff_cold_wcs and, over mismatch, at every crossing, and one sample each misses S11 at ff_hot_lv and S21 at ss_hot_bcs.
 
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch, S22, S11 and S21 over mismatch at the crossings outside CI, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
