@@ -127,3 +127,23 @@ def test_missing_garbled_or_short_records_fail(tmp_path, report):
     nodes[2] = np.full_like(time, 0.2)
     with pytest.raises(MeasurementError, match="node s"):
         measure(write(tmp_path / "still.dat", time, nodes), AFTER, STOP, STEP)
+
+
+def cut(time, stop):
+    return np.append(time[time < stop], stop)
+
+
+def test_the_bench_record_is_stricter_for_a_slow_mode(tmp_path):
+    """A mode decaying with 0.4 ns passes 40 dB on a 5 ns record and fails on the bench's 1.5 ns one."""
+    for stop, passes in ((STOP, True), (1.5e-9, False)):
+        time = cut(uneven_time(), stop)
+        nodes = healthy(time)
+        nodes[3] += ring(time, 3e-3, 105e9, 0.4e-9)
+        values = measure(write(tmp_path / f"record_{stop:g}.dat", time, nodes), AFTER, stop, STEP)
+        assert (values["decay_db"] > 40) == passes, values
+
+
+def test_windows_that_overlap_fail(tmp_path):
+    time = cut(uneven_time(), 1.2e-9)
+    with pytest.raises(MeasurementError, match="overlap"):
+        measure(write(tmp_path / "overlap.dat", time, healthy(time)), AFTER, 1.2e-9, STEP)
