@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1, W6 and X5 come from the review of the landed design's CI on a second machine. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are still open. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
      - major
      - Q3's 50 mV of DC degeneration narrows its spread to about 5%, and rows of the project's own hold S21, S11, S22 and NF over 30 samples at every corner. S21, S11 and NF hold in every sample. S22 still misses in 24 of 120 samples (worst -8.22 dB), after the three attempts in the note on S22 over mismatch, and stays open with its best figure.
-     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending, with its out_of_reach records), extracted, CI run of 23 December 2026 on commit 83cc2f6
+     - rows s21_mismatch, s11_mismatch, nf_mismatch (met) and s22_mismatch (pending and open, see W4), extracted, CI run of 23 December 2026 on commit 83cc2f6
    * - D8
      - The self-test runs on the schematic while the comparator is drawn.
      - minor
@@ -187,3 +187,29 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - major
      - The budget is 0.8 x 2 x 120 / 1.27, about 150 CPU-minutes measured on the slowest machine, lna60's share 110, with the build and the layout checks in the table. ``make ci-cost`` places the machine by a lone run of the landed quiet bench and scales the budget to it.
      - cost table
+   * - W2
+     - Over another draw of 30 samples Q1 spread by 11.6% (sigma), Q2 by 14.7% and Q3 by 5.3%, and the self-test does not see it.
+     - major
+     - Open. Rows ic_q1_spread to ic_q3_spread print each stage's spread over 30 samples at every corner (sigma over mean, budgets 13, 15 and 6%), and ``make sensitivity`` measures what each stage's current and size cost each RF row (README, stage currents and their budget). The currents cost 0.61 dB of least S21 at ss_hot and 1.27 dB of S11 at ff_cold at 2.1 sigma. S22 follows Q3's size, not any current.
+     - rows ic_q1_spread, ic_q2_spread, ic_q3_spread, ``doc/sensitivity.md``
+   * - W3
+     - S21 from 57 to 64 GHz at ss_hot reads 9.53 dB at 64 GHz at nominal and 8.34 dB in the worst sample.
+     - major
+     - Open. The sparams sweep runs in 0.5 GHz steps, prints the least S21 across the band, its ripple and its peak, and rows s21_band and s21_band_mismatch hold it at 10 dB. Both miss at ss_hot and stand in the pending list.
+     - rows s21_band, s21_band_mismatch (pending)
+   * - W4
+     - S22's row stood as out of reach after three attempts that named the reference side of Q3's mirror.
+     - major
+     - Open, no longer out of reach. The sensitivity study shows that Q3's size sets S22 (1.3 to 1.6 dB for 10%). Q3 as eight one-emitter instances, retuned, cut the misses from 24 to 2 of 120 but cost 0.8 dB of S21 and was not kept (attempt 4).
+     - row s22_mismatch (pending), ``doc/attempts/s22_mismatch_q3_eight_instances.md``
+   * - X2
+     - Re-centring alone cannot hold the band row at ss_hot in every sample.
+     - major
+     - Open, with W3.
+     - rows s21_band, s21_band_mismatch
+   * - X3
+     - Matched stage currents are not affordable at 9 mW, and DC degeneration of Q1 and Q2 would take the legs' headroom.
+     - major
+     - Measured first, as X3 asks: the currents' costs fit the S11 margin and need about 0.6 dB of band margin at ss_hot. The remaining spread of S22 and S11 comes from the devices' sizes, which splitting addresses without more current.
+     - ``doc/sensitivity.md``, README budget table
+

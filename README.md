@@ -117,7 +117,7 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 | Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 52 |
 | Least mu, 1 to 200 GHz | at least 1 | 1.008 | 1.008 | 1.008 | 1.008 |
 
-S22 misses in 24 of the 120 samples and stands in the pending list, with three recorded attempts (see the note on S22 over mismatch). Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
+S22 misses in 24 of the 120 samples and stands in the pending list. Its first three attempts named the reference side of Q3's mirror, but the sensitivity study below shows that Q3's own size sets it, and a fourth attempt with Q3 as eight one-emitter instances cut the misses to 2 of 120 at a cost of 0.8 dB of gain and was not kept (see the note on S22 over mismatch and the attempt records in `doc/attempts/`). The row is open, not out of reach. Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 
 The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V.
 
