@@ -145,7 +145,7 @@ The kit draws every HBT instance's emitter area with a 10% sigma, whatever its N
 
 | Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB) | S11 at ff_cold (dB) | S22 (dB) |
 |---|---|---|---|---|---|
-| Q1 | 7.6 to 12.9% (budget 13%) | Nx 10 against an Nx 1 reference | 0.43 | 1.23 | under 0.1 |
+| Q1 | 7.6 to 12.9% (13.1% at ff_cold as the row reads it, with n - 1; budget 13%) | Nx 10 against an Nx 1 reference | 0.43 | 1.23 | under 0.1 |
 | Q2 | 9.8 to 14.6% (budget 15%) | Nx 6 against an Nx 1 reference | 0.33 | 0.27 | under 0.1 |
 | Q3 | 4.8 to 5.4% (budget 6%) | Nx 8 against an Nx 1 reference, 50 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
 
