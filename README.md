@@ -64,12 +64,13 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 1887a91 (9.3 minutes of wall time and 47.8 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF OPEN on `lna60.toml`, whose one open item is the S22 row over mismatch in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 3ce07b9 (7.2 minutes of wall time and 44.8 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF OPEN on `lna60.toml`, whose open items (S22 and the band's least S21 over mismatch, the band's least S21 at ss_hot and Q1's current spread at ff_cold) stand in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | S21 at 60 GHz (dB) | at least 10 | extracted | 14.58 | 14.07 | 11.22 | 16.65 | sparams |
 | | | schematic | 14.14 | 13.71 | 10.95 | 16.05 | sparams_schematic |
+| Least S21, 57 to 64 GHz (dB) | at least 10 | extracted | 13.67 | 12.74 | **9.53** | 14.53 | sparams |
 | Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.39 | -11.88 | -11.41 | -10.91 | sparams |
 | | | schematic | -10.56 | -13.66 | -13.32 | -9.12 | sparams_schematic |
 | Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.81 | -11.92 | -11.49 | -11.86 | sparams |
@@ -109,6 +110,7 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 | Row over mismatch | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | S21 at 60 GHz (dB) | at least 10 | 13.75 | 13.28 | 10.58 | 15.77 |
+| Least S21, 57 to 64 GHz (dB) | at least 10 | 12.89 | 11.67 | **8.34** | 13.56 |
 | Largest S11, 57 to 64 GHz (dB) | at most -8 | -9.86 | -9.34 | -9.41 | -8.93 |
 | Largest S22, 57 to 64 GHz (dB) | at most -10 | **-9.62** | **-8.70** | **-8.22** | **-8.93** |
 | NF at 60 GHz (dB) | at most 6.5 | 4.02 | 3.90 | 5.32 | 3.09 |
@@ -116,6 +118,9 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 | Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.984 | 0.984 | 0.984 | 0.984 |
 | Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 52 |
 | Least mu, 1 to 200 GHz | at least 1 | 1.008 | 1.008 | 1.008 | 1.008 |
+| Q1's current, sigma over mean | at most 0.13 | 0.106 | 0.097 | 0.078 | **0.131** |
+| Q2's current, sigma over mean | at most 0.15 | 0.126 | 0.118 | 0.100 | 0.148 |
+| Q3's current, sigma over mean | at most 0.06 | 0.053 | 0.049 | 0.055 | 0.049 |
 
 S22 misses in 24 of the 120 samples and stands in the pending list. Its first three attempts named the reference side of Q3's mirror, but the sensitivity study below shows that Q3's own size sets it, and a fourth attempt with Q3 as eight one-emitter instances cut the misses to 2 of 120 at a cost of 0.8 dB of gain and was not kept (see the note on S22 over mismatch and the attempt records in `doc/attempts/`). The row is open, not out of reach. Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 

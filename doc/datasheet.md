@@ -67,7 +67,7 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 
 ## Performance
 
-Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 09:20 UTC with verdicts OPEN and PASS (signoff 1.6c).
+Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 12:00 UTC with verdicts OPEN and PASS (signoff 1.6c).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | Largest S11 from 57 to 64 GHz (dB) | at most -8 | extracted layout | -12.39 | -11.88 | -11.41 | -10.91 | met |
 | Least Rollet K from 1 to 120 GHz | at least 1 | extracted layout | 17.89 | 19.27 | 20.71 | 16.06 | met |
 | Largest \|Delta\| from 1 to 120 GHz | at most 1 | extracted layout | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
-| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 31.06 | 31.32 | 35.02 | 28.33 | met |
+| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 31.06 | 31.25 | 34.92 | 28.32 | met |
 | Largest \|Delta\| from 1 to 120 GHz, core schematic | at most 1 | schematic | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
 | Transducer gain of a 60 GHz tone after power-up, typical corner (dB) | at least 10 | extracted layout | 14.55 |  |  |  | met |
 | Transducer gain of a 60 GHz tone after power-up (dB) | at least 10 | extracted layout | 14.55 | 14.01 | 11.14 | 16.68 | met |
@@ -95,17 +95,22 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.2980 | 0.2968 | 0.2431 | 0.3737 | met |
 | Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 8.944 | 9.532 | 11.62 | 6.568 | met |
 | Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 68.83 | 67.68 | 69.74 | 70.06 | met |
-| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.92 | -11.49 | -11.86 | met |
+| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.89 | -11.49 | -11.86 | met |
+| Least S21 from 57 to 64 GHz (dB) | at least 10 | extracted layout | 13.67 | 12.74 | 9.531 | 14.53 | unmet |
 | Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 263.9 | 432.7 | 601.9 | 108.6 | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz | at least 1 | extracted layout | 1.008 | 1.008 | 1.008 | 1.008 | met |
 | S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 13.75 (30 samples) | 13.28 (30 samples) | 10.58 (30 samples) | 15.77 (30 samples) | met |
+| Least S21 from 57 to 64 GHz over mismatch (dB) | at least 10 | extracted layout | 12.89 (30 samples) | 11.67 (30 samples) | 8.343 (30 samples) | 13.56 (30 samples) | unmet |
 | Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -9.863 (30 samples) | -9.337 (30 samples) | -9.406 (30 samples) | -8.934 (30 samples) | met |
-| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -9.618 (30 samples) | -8.698 (30 samples) | -8.224 (30 samples) | -8.929 (30 samples) | unmet |
+| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -9.565 (30 samples) | -8.698 (30 samples) | -8.224 (30 samples) | -8.929 (30 samples) | unmet |
 | Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 4.022 (30 samples) | 3.896 (30 samples) | 5.322 (30 samples) | 3.093 (30 samples) | met |
-| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 13.80 (30 samples) | 15.15 (30 samples) | 16.37 (30 samples) | 12.27 (30 samples) | met |
+| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 13.75 (30 samples) | 15.15 (30 samples) | 16.37 (30 samples) | 12.24 (30 samples) | met |
 | Largest \|Delta\| from 1 to 120 GHz over mismatch | at most 1 | extracted layout | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | met |
 | Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 156.8 (30 samples) | 262.4 (30 samples) | 382.9 (30 samples) | 52.10 (30 samples) | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz over mismatch | at least 1 | extracted layout | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | met |
+| Spread of Q1's collector current over mismatch, sigma over mean | at most 0.13 | extracted layout |  |  |  |  | unmet, 0.1058 at tt, sigma/mean of 30 samples, 0.09702 at ss_cold, sigma/mean of 30 samples, 0.07769 at ss_hot, sigma/mean of 30 samples, 0.1311 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q2's collector current over mismatch, sigma over mean | at most 0.15 | extracted layout |  |  |  |  | met, 0.1265 at tt, sigma/mean of 30 samples, 0.1185 at ss_cold, sigma/mean of 30 samples, 0.09967 at ss_hot, sigma/mean of 30 samples, 0.1484 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q3's collector current over mismatch, sigma over mean | at most 0.06 | extracted layout |  |  |  |  | met, 0.05280 at tt, sigma/mean of 30 samples, 0.04890 at ss_cold, sigma/mean of 30 samples, 0.05464 at ss_hot, sigma/mean of 30 samples, 0.04924 at ff_cold, sigma/mean of 30 samples |
 | Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2211 | 0.2306 | 0.2750 | 0.1641 | met |
 | Failed checks of pd and rst_n with the test clock stopped or between edges | at most 0 | RTL | 0 |  |  |  | met |
 | S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 14.58 | 14.07 | 11.22 | 16.65 | met |
@@ -129,11 +134,11 @@ Each sample runs the seven test cases (nominal, and 35% over and under on each s
 
 ![S-parameters](plots/sparams.png)
 
-S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 09:20 UTC). The shaded band is 57 to 64 GHz.
+S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 12:00 UTC). The shaded band is 57 to 64 GHz.
 
 ![Noise figure](plots/nf.png)
 
-Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 09:20 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
+Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 12:00 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
 
 ![Layout of lna60_core](layout.png)
 
