@@ -129,7 +129,7 @@ def table(results, commit):
         "Each stage's current was moved by a DC current placed on its reference net (ref1 to ref3) of the extracted core, "
         "10% of its leg's nominal current either way, and the RF rows were read from the sparams and noise benches at each corner at nominal. "
         "The change per 10% of the stage's own current below is half the difference between the two runs, scaled by the current that the coils read. "
-        "The size rows shrink the RF device's emitter count Nx by 10%, as the kit's mismatch draw of its emitter area does, "
+        "The size rows shrink the RF device's emitter count Nx by 10%, close to what the kit's mismatch draw of its emitter area does (the model scales some junction terms with a power of Nx, the draw with area), "
         "which moves its current and its junction capacitances together. Figures are from the extracted core (dB, except K).",
         "",
     ]

@@ -146,7 +146,7 @@ Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB and NF t
 
 ### Stage currents and their budget
 
-The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. `make sensitivity` (`doc/sensitivity.md`, extracted core) measures how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller, as the area draw does, which moves its junction capacitances with its current). The spread of each current comes from the CI run on 1887a91, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean). The cost of a stage in a row is the row's change for a 10% change of current, scaled to 2.1 sigma, where the worst of 30 samples lies.
+The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. `make sensitivity` (`doc/sensitivity.md`, extracted core) measures how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller, close to what the area draw does, which moves its junction capacitances with its current). The spread of each current comes from the CI run on 1887a91, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean). The cost of a stage in a row is the row's change for a 10% change of current, scaled to 2.1 sigma, where the worst of 30 samples lies.
 
 | Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB) | S11 at ff_cold (dB) | S22 (dB) |
 |---|---|---|---|---|---|
