@@ -6,9 +6,16 @@
 setplot noise1
 
 * 60 GHz is point 10 of the noise deck's sweep
-let q1_share = (onoise_q.xcore.xmain.xq1.qnpn13g2[10]/onoise_spectrum[10])^2
-let q2_share = (onoise_q.xcore.xaux.xq2.qnpn13g2[10]/onoise_spectrum[10])^2
-let q3_share = (onoise_q.xcore.xsum.xq3.qnpn13g2[10]/onoise_spectrum[10])^2
+* Each RF device is a row of one-emitter instances, whose noise powers add
+let q1_power = onoise_q.xcore.xmain.xq1a.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1b.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1c.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1d.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1e.qnpn13g2[10]^2
+let q1_power = q1_power + onoise_q.xcore.xmain.xq1f.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1g.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1h.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1i.qnpn13g2[10]^2 + onoise_q.xcore.xmain.xq1j.qnpn13g2[10]^2
+let q1_share = q1_power/onoise_spectrum[10]^2
+let q2_power = onoise_q.xcore.xaux.xq2a.qnpn13g2[10]^2 + onoise_q.xcore.xaux.xq2b.qnpn13g2[10]^2 + onoise_q.xcore.xaux.xq2c.qnpn13g2[10]^2
+let q2_power = q2_power + onoise_q.xcore.xaux.xq2d.qnpn13g2[10]^2 + onoise_q.xcore.xaux.xq2e.qnpn13g2[10]^2 + onoise_q.xcore.xaux.xq2f.qnpn13g2[10]^2
+let q2_share = q2_power/onoise_spectrum[10]^2
+let q3_power = onoise_q.xcore.xsum.xq3a.qnpn13g2[10]^2 + onoise_q.xcore.xsum.xq3b.qnpn13g2[10]^2 + onoise_q.xcore.xsum.xq3c.qnpn13g2[10]^2 + onoise_q.xcore.xsum.xq3d.qnpn13g2[10]^2
+let q3_power = q3_power + onoise_q.xcore.xsum.xq3e.qnpn13g2[10]^2
+let q3_share = q3_power/onoise_spectrum[10]^2
 print q1_share q2_share q3_share
 .endc
 

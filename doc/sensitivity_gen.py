@@ -24,11 +24,13 @@ from rfmeasure.wrdata import read_columns, vectors  # noqa: E402
 GENERATOR = "doc/sensitivity_gen.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
-# Each stage's reference net in the extracted core, its leg's nominal current, and its RF device
+# Each stage's reference net in the extracted core, its leg's nominal current, and its RF
+# device's collector net. The RF devices are rows of one-emitter instances, which the
+# extraction numbers rather than names, so they are found by their collector.
 STAGES = {
-    "Q1": ("ref1", 0.268e-3, "Xmain_xq1"),
-    "Q2": ("ref2", 0.291e-3, "Xaux_xq2"),
-    "Q3": ("ref3", 0.223e-3, "Xsum_xq3"),
+    "Q1": ("ref1", 0.268e-3, "x"),
+    "Q2": ("ref2", 0.291e-3, "y"),
+    "Q3": ("ref3", 0.223e-3, "o"),
 }
 STEP = 0.10
 
@@ -46,6 +48,11 @@ def signoff_run(bench, corner, out):
     return folder
 
 
+def devices(collector):
+    """The npn13g2 instances on one collector net, with their emitter count in group 2."""
+    return re.compile(rf"^(X\S* {collector} \S+ \S+ \S+ npn13g2 .*nx=)([\d.]+)$", re.M | re.I)
+
+
 def variant(source, target, change):
     """A copy of a run folder whose extracted core carries one change."""
     shutil.rmtree(target, ignore_errors=True)
@@ -59,10 +66,9 @@ def variant(source, target, change):
                 raise StudyError(f"{source / 'cells.spice'} holds no lna60_core")
             cells = cells.replace(".ends lna60_core", f"isensitivity {name} vss dc {value:.6e}\n.ends lna60_core", 1)
         else:
-            line = re.search(rf"^{name} .* nx=(\d+)$", cells, re.M | re.I)
-            if not line:
-                raise StudyError(f"{source / 'cells.spice'} has no instance {name} with nx")
-            cells = cells.replace(line.group(0), line.group(0)[: line.start(1) - line.start(0)] + f"{value:g}")
+            cells, count = devices(name).subn(lambda line: line.group(1) + f"{float(line.group(2)) * value:g}", cells)
+            if not count:
+                raise StudyError(f"{source / 'cells.spice'} has no npn13g2 with its collector on {name}")
     (target / "cells.spice").write_text(cells)
     return target
 
@@ -105,12 +111,11 @@ def study(work):
         noise = signoff_run("noise", corner, work / corner / "noise")
         init = {"sparams": work / corner / "sparams" / "spice", "noise": work / corner / "noise" / "spice"}
         results[corner] = {"nominal": figures(sparams, noise, init)}
-        for stage, (net, leg, device) in STAGES.items():
-            nx = int(re.search(rf"^{device} .* nx=(\d+)$", (sparams / "cells.spice").read_text(), re.M | re.I).group(1))
+        for stage, (net, leg, collector) in STAGES.items():
             changes = {
                 "current +10%": ("inject", net, -STEP * leg),
                 "current -10%": ("inject", net, STEP * leg),
-                "size -10%": ("size", device, nx * (1 - STEP)),
+                "size -10%": ("size", collector, 1 - STEP),
             }
             for label, change in changes.items():
                 tag = f"{stage}_{label.replace(' ', '_').replace('%', '')}"
@@ -129,7 +134,7 @@ def table(results, commit):
         "Each stage's current was moved by a DC current placed on its reference net (ref1 to ref3) of the extracted core, "
         "10% of its leg's nominal current either way, and the RF rows were read from the sparams and noise benches at each corner at nominal. "
         "The change per 10% of the stage's own current below is half the difference between the two runs, scaled by the current that the coils read. "
-        "The size rows shrink the RF device's emitter count Nx by 10%, close to what the kit's mismatch draw of its emitter area does (the model scales some junction terms with a power of Nx, the draw with area), "
+        "The size rows shrink the emitter count Nx of every instance of the RF device by 10%, one sigma of the kit's mismatch draw of a single instance's emitter area (the model scales some junction terms with a power of Nx, the draw with area), "
         "which moves its current and its junction capacitances together. Figures are from the extracted core (dB, except K).",
         "",
     ]

@@ -9,28 +9,31 @@
 * metal scales them all together, for the bias checks against the metal's resistance.
 
 * input match
-xlin rfin vss coil l=71p rdc={0.2*metal}     ; shunt leg of the high-pass match, grounds rfin at DC
-xcin rfin in vss cap_rfcmim w=13u l=13u wfeed=10u     ; 256 fF, series leg and DC block
+xlin rfin vss coil l=60.3p rdc={0.18*metal}     ; shunt leg of the high-pass match, grounds rfin at DC
+xcin rfin in vss cap_rfcmim w=14.04u l=14.04u wfeed=10u     ; 298 fF, series leg and DC block
 
 * feedback from the main collector
-xfeedback x fbend vss tline z0=94 deg=61 rdc={1.5*metal}     ; sets b and the input match
-xrfb fbend fb vss rppd w=24u l=0.5u     ; 8.3 ohm in series with the line; with Rx gives the loop its gain margin near 110 GHz
+xfeedback x fbend vss tline z0=104 deg=50 rdc={1.28*metal}     ; sets b and the input match
+xrfb fbend fb vss rppd w=40u l=0.5u     ; 5 ohm in series with the line
 
 * x branch into the summing node
-xlxs x xs coil l=75p rdc={0.2*metal}     ; keeps the branch inductive at 60 GHz, Cx is only a DC block
+xlxs x xs coil l=68p rdc={0.18*metal}     ; keeps the branch inductive at 60 GHz, Cx is only a DC block
 
 * collector coils
+* The short feedback line puts the loop's -180 degree point near 90 to 100 GHz, where Q1 has
+* less gain, so the main tank needs only light damping.
 xlx x vdd coil l=400p rdc={0.6*metal}     ; tunes the main collector
-xdampx x vdd vss rppd w=0.8u l=0.655u     ; 300 ohm, at least the kit's 0.5 um length, lowers the main tank's Q, so the loop has margin near 110 GHz
-xly y vdd coil l=375p rdc={0.6*metal}     ; choke, sends Q2's current into s
-xlo o vdd coil l=151p rdc={0.3*metal}     ; first output resonator, with Q3's collector node and the coupling MIM
+xdampx x vdd vss rppd w=0.5u l=10u     ; 5.3 kohm
+xly y vdd coil l=310p rdc={0.5*metal}     ; choke, sends Q2's current into s
+xlo o vdd coil l=161.9p rdc={0.3*metal}     ; first output resonator, with Q3's five collectors and the coupling MIM
 
 * Q3's emitter and its DC degeneration
-* 26.6 ohm under Ls and Ls's own 0.4 ohm drop about 50 mV at 1.8 mA, copied by 216 ohm under
-* Q3's reference, so Q3's current barely follows the coil's metal. Eight small RF MIMs ground
-* the bottom of Ls above a few GHz, each self-resonating near 175 GHz.
-xls s sdeg coil l=346p rdc={0.4*metal}     ; resonates Q3's emitter node
-xrdeg sdeg vss vss rppd w=10u l=0.76u     ; 26.6 ohm
+* 15.4 ohm under Ls and Ls's own 0.25 ohm drop about 28 mV at 1.8 mA against 48 mV across
+* 216 ohm under Q3's reference, which sets Q3's five emitters at 1.55 times the reference's
+* density. Eight small RF MIMs ground the bottom of Ls above a few GHz, each self-resonating
+* near 175 GHz.
+xls s sdeg coil l=200p rdc={0.25*metal}     ; resonates Q3's emitter node with Ly, above the band, so S21 holds at 64 GHz
+xrdeg sdeg vss vss rppd w=13u l=0.5u     ; 15.4 ohm
 xcdeg1 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xcdeg2 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xcdeg3 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
@@ -41,10 +44,10 @@ xcdeg7 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xcdeg8 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 
 * double-tuned output match
-xdamp o vdd vss rppd w=0.5u l=2.43u     ; 1.4 kohm, lowers the first resonator's Q so the match holds at every corner
-xcc o rfout cap_cmim w=3.64u l=3.64u     ; 20 fF, under the RF model's 7 um, about 4 pH of plate and feed
-xlrf rfout vss coil l=44p rdc={0.2*metal}     ; second resonator, a small coil because the 50 ohm port loads it directly
-xcrf rfout vss vss cap_rfcmim w=8.8u l=8.8u wfeed=8u     ; 118 fF, tunes the second resonator
+xdamp o vdd vss rppd w=0.5u l=1.905u     ; 1.13 kohm, lowers the first resonator's Q so the match holds at every corner
+xcc o rfout cap_cmim w=3.713u l=3.713u     ; 21 fF, under the RF model's 7 um, about 4 pH of plate and feed
+xlrf rfout vss coil l=55.3p rdc={0.2*metal}     ; second resonator, a small coil because the 50 ohm port loads it directly
+xcrf rfout vss vss cap_rfcmim w=7.74u l=7.74u wfeed=6.54u     ; 91 fF, tunes the second resonator; the feed is 1.2 um narrower than the plate
 
 * pads and the line stub at xs
 xwrfin rfin vss cparasitic c=3f

@@ -21,7 +21,7 @@ MIN_AREA = 0.16
 
 STDCELL_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 SUPPLIES = ("vdd", "vss")
-WIDTH = 208.0
+WIDTH = 310.5
 
 # The RF devices and their bias sit this far above the ground bus, leaving room for the bypass block.
 LIFT = 28.0
@@ -493,20 +493,16 @@ class Hbt:
         step = (self.collector[2] - self.collector[0]) / count
         return [self.collector[0] + (index + 0.5) * step for index in range(count)]
 
-    def collector_exit(self, level, width):
-        """Teeth rather than a full strap, and a stack outside the ring rather than on the bar,
-        keep the collector's metal away from the emitter's."""
+    def collector_teeth(self):
+        """Metal2 teeth from the collector bar up to a Metal2 bar along the ring's upper side.
+        Teeth rather than a full strap keep the collector's metal away from the emitter's."""
         left, bottom, right, top = self.collector
         sheet = self.sheet
         for centre in self.teeth():
             sheet.rect("Via1", centre - 0.095, bottom + 0.025, centre + 0.095, bottom + 0.215)
             sheet.metal(2, centre - 0.3, bottom + 0.02, centre + 0.3, self.top)
         sheet.metal(2, left, self.top - 0.5, right, self.top)
-        x1, x2 = self.centre - width / 2, self.centre + width / 2
-        sheet.metal(1, x1, bottom, x2, self.top + 2.4)
-        sheet.metal(2, x1, self.top - 0.5, x2, self.top + 2.4)
-        sheet.via(1, level, x1, self.top + 0.4, x2, self.top + 2.4)
-        return (x1, self.top + 0.4, x2, self.top + 2.4)
+        return (left, self.top - 0.5, right, self.top)
 
     def collector_stack(self, level):
         strap = self.collector_strap()
@@ -607,27 +603,62 @@ def radio_row(sheet, bottom, width):
         sheet.via(1, 2, x1, bottom + 2.8, x2, top)
         sheet.metal(2, x1, bottom + 0.5, x2, top)
 
+    # A row of one-emitter devices 7.85 um apart, emitters to ground on one Metal2 strap. Between
+    # two rings Metal1 runs up from the bus, and Metal2 stops short of the row's base bar.
+    def grounded_row(x, count):
+        row = [Hbt(sheet, x + 7.85 * index, yh, 1) for index in range(count)]
+        for device, neighbour in zip(row, row[1:]):
+            x1, x2 = device.right - 0.5, neighbour.left + 0.5
+            sheet.metal(1, x1, bottom + 0.5, x2, device.top)
+            sheet.via(1, 2, x1, bottom + 2.8, x2, device.bottom - 0.3)
+            sheet.via(1, 2, x1, device.emitter[1], x2, device.emitter[3])
+        sheet.metal(2, row[0].left, row[0].emitter[1], row[-1].right, row[0].emitter[3])
+        return row
+
+    # Collectors on a Metal2 bar along the rings' upper sides, and one via stack up from the bar
+    # outside the rings. A stack from every device added about 6 fF at Q3's collector.
+    def collector_bar(row, x, level, stack_width):
+        for device in row:
+            device.collector_teeth()
+        top = row[0].top
+        sheet.metal(2, row[0].collector[0], top - 0.5, row[-1].collector[2], top + 0.5)
+        sheet.via(2, level, x - stack_width / 2, top + 0.4, x + stack_width / 2, top + 2.4)
+        return top + 0.4
+
+    # bases on a Metal2 bar along the rings' lower sides
+    def base_bar(row):
+        combs = [device.base_comb() for device in row]
+        sheet.metal(2, combs[0][0], combs[0][1], combs[-1][2], combs[0][3])
+        return combs[0][3]
+
     # Main stage, Cf hung under the input line with its feed on it. The frame sits 0.05 um in from
     # the west edge, because its pSD ring reaches 0.03 um past the frame.
     cf = RfMim(sheet, 0.05, high_in - 23.2, 12.0, 12.0, turn=270)
     sheet.metal(5, 0.0, cf.minus[1], cf.minus[2], cf.minus[3])
     sheet.label(5, "fb", (0.0, cf.minus[1], 0.6, cf.minus[3]))
-    q1 = Hbt(sheet, cf.frame[2] + 6.05, yh, 10)
-    qref1 = Hbt(sheet, q1.right + 4.7, yh, 1)
-    column(cf.frame[2], q1.left + 0.5)
-    column(q1.right - 0.5, qref1.left + 0.5)
+    q1 = grounded_row(cf.frame[2] + 6.05, 10)
+    qref1 = Hbt(sheet, q1[-1].right + 4.7, yh, 1)
+    column(cf.frame[2], q1[0].left + 0.5)
+    column(q1[-1].right - 0.5, qref1.left + 0.5)
     column(qref1.right - 0.5, qref1.right + 1.7)
-    for device in (q1, qref1):
-        sheet.metal(2, device.left, device.emitter[1], device.right, device.emitter[3])
+    sheet.metal(2, qref1.left, qref1.emitter[1], qref1.right, qref1.emitter[3])
 
-    stack = q1.collector_exit(5, 3.0)
-    sheet.metal(5, stack[0], stack[1], stack[2], north)
-    sheet.label(5, "x", (stack[0], north - 0.6, stack[2], north))
-    comb = q1.base_comb()
-    sheet.via(2, 6, q1.centre - 1.0, low_in, q1.centre + 1.0, comb[3])
+    # x leaves from the middle of the bar, between the fifth and sixth devices
+    middle = (q1[4].x + q1[5].x) / 2
+    stack = collector_bar(q1, middle, 5, 3.0)
+    sheet.metal(5, middle - 1.5, stack, middle + 1.5, north)
+    sheet.label(5, "x", (middle - 1.5, north - 0.6, middle + 1.5, north))
 
-    stage_bias(sheet, qref1, q1.right - 4.0, comb[3], qref1.right + 2.2, 78.5, base, ref_level)
-    landings["ref1"] = (q1.right + 0.75, ref_level)
+    # Two drops from the input line, each in the middle of five devices, hold the base bar's
+    # series resistance near the single device's, about 0.3 ohm. One drop in the middle reads
+    # 1.1 fF less at in but about 1.2 ohm, worth 0.08 dB of NF at tt, which the
+    # capacitance-only extraction does not show.
+    base_top = base_bar(q1)
+    for device in (q1[2], q1[7]):
+        sheet.via(2, 6, device.x - 1.0, low_in, device.x + 1.0, base_top)
+
+    stage_bias(sheet, qref1, q1[-1].right - 4.0, base_top, qref1.right + 2.2, 78.5, base, ref_level)
+    landings["ref1"] = (q1[-1].right + 0.75, ref_level)
 
     # input line
     ca = RfMim(sheet, qref1.right + 7.7, base + 27.4, 14.0, 14.0)
@@ -635,52 +666,70 @@ def radio_row(sheet, bottom, width):
     sheet.label(6, "in", (0.0, low_in, 1.64, high_in))
 
     # aux stage
-    q2 = Hbt(sheet, ca.frame[2] + 6.15, yh, 6)
-    qref2 = Hbt(sheet, q2.right + 4.7, yh, 1)
-    column(ca.frame[2], q2.left + 0.5)
-    column(q2.right - 0.5, qref2.left + 0.5)
+    q2 = grounded_row(ca.frame[2] + 6.15, 6)
+    qref2 = Hbt(sheet, q2[-1].right + 4.7, yh, 1)
+    column(ca.frame[2], q2[0].left + 0.5)
+    column(q2[-1].right - 0.5, qref2.left + 0.5)
     column(qref2.right - 0.5, qref2.right + 1.7)
-    for device in (q2, qref2):
-        sheet.metal(2, device.left, device.emitter[1], device.right, device.emitter[3])
+    sheet.metal(2, qref2.left, qref2.emitter[1], qref2.right, qref2.emitter[3])
 
-    comb = q2.base_comb()
-    sheet.via(2, 5, comb[0], base + 35.0, comb[0] + 2.0, comb[3])
-    sheet.metal(5, ca.minus[0], base + 35.0, comb[0] + 2.0, base + 37.0)
+    # Ca's strap drops onto the bar at the third device rather than at the west end. That holds
+    # the bar's series resistance near the single device's (0.7 ohm against 2.1, or 0.04 dB of
+    # NF at tt) for 1.3 fF more at the base.
+    base_top = base_bar(q2)
+    third_device = q2[2]
+    sheet.via(2, 5, third_device.x - 1.0, base + 35.0, third_device.x + 1.0, base_top)
+    sheet.metal(5, ca.minus[0], base + 35.0, third_device.x + 1.0, base + 37.0)
 
-    stage_bias(sheet, qref2, comb[2] - 1.5, comb[3], qref2.right + 2.3, 47.0, base, ref_level)
-    landings["ref2"] = (q2.right + 0.75, ref_level)
+    stage_bias(sheet, qref2, q2[-1].base[2] - 1.5, base_top, qref2.right + 2.3, 47.0, base, ref_level)
+    landings["ref2"] = (q2[-1].right + 0.75, ref_level)
 
     # summing caps, mirrored so that their lower plates meet between them
     cy = RfMim(sheet, qref2.right + 7.8, base + 27.4, 14.0, 14.0)
     cx = RfMim(sheet, cy.frame[2], base + 27.4, 14.0, 14.0, turn=180, mirror=True)
     sheet.metal(1, qref2.right + 1.7, yh, cy.frame[0], yh + 1.0)  # frames to ground
-    stack = q2.collector_exit(6, 2.0)
-    sheet.metal(6, q2.centre - 1.0, base + 44.6, cy.plus[2], base + 46.24)
-    sheet.metal(6, q2.centre - 1.0, base + 44.6, q2.centre + 1.0, north)
-    sheet.label(6, "y", (q2.centre - 1.0, north - 1.64, q2.centre + 1.0, north))
+
+    # y leaves from the east end of its bar, nearest Cy, to keep the TopMetal1 run short
+    east = q2[-1].x
+    collector_bar(q2, east, 6, 2.0)
+    sheet.metal(6, east - 1.0, base + 44.6, cy.plus[2], base + 46.24)
+    sheet.metal(6, east - 1.0, base + 44.6, east + 1.0, north)
+    sheet.label(6, "y", (east - 1.0, north - 1.64, east + 1.0, north))
     sheet.metal(6, cx.plus[0], cx.plus[3], cx.plus[2], north)
     sheet.label(6, "xs", (cx.plus[0], north - 1.64, cx.plus[2], north))
 
-    # summing stage
-    q3 = Hbt(sheet, width - 18.6, yh, 8)
-    qref3 = Hbt(sheet, width - 26.45, yh, 1)
-    assert qref3.left >= cx.frame[2] + 0.5, qref3.left
+    # Summing stage. Q3 is a row of five one-emitter devices, so that the kit's area draw
+    # averages over five instances. The Metal1 between rings grounds them and stops below the
+    # emitter strap, to keep s off vss.
+    qref3 = Hbt(sheet, cx.frame[2] + 7.1, yh, 1)
+    q3 = [Hbt(sheet, qref3.right + 4.7 + 7.85 * index, yh, 1) for index in range(5)]
+    assert q3[-1].right <= width - 2.5, q3[-1].right
     block_top = bottom + 2.5 + 2 * 20.4
-    sheet.metal(1, qref3.right - 0.5, block_top - 2.0, q3.left + 0.5, yh + 3.58)
+    sheet.metal(1, qref3.right - 0.5, block_top - 2.0, q3[0].left + 0.5, yh + 3.58)
+    for device, neighbour in zip(q3, q3[1:]):
+        sheet.metal(1, device.right - 0.5, block_top - 2.0, neighbour.left + 0.5, neighbour.bottom + 1.0)
 
-    stack = q3.collector_exit(5, 3.0)
-    sheet.metal(5, stack[0], stack[1], width, stack[3])
-    sheet.label(5, "o", (width - 0.6, stack[1], width, stack[3]))
-    emitter = q3.emitter
+    # collectors on a Metal2 bar that runs on to the east edge
+    bars = [device.collector_teeth() for device in q3]
+    sheet.metal(2, bars[0][0], bars[0][1], width, bars[0][3] + 0.5)
+    sheet.label(2, "o", (width - 0.6, bars[0][1], width, bars[0][3] + 0.5))
+
+    # emitters to s
+    emitter = q3[0].emitter
     sheet.metal(2, qref3.right, emitter[1], width, emitter[3])
     sheet.label(2, "s", (width - 0.6, emitter[1], width, emitter[3]))
-    sheet.via(2, 4, qref3.right + 0.1, emitter[1], q3.left - 0.1, emitter[3])
+    sheet.via(2, 4, qref3.right + 0.1, emitter[1], q3[0].left - 0.1, emitter[3])
     joint = cy.minus[2]
-    sheet.metal(4, joint - 1.5, emitter[1], q3.left - 0.1, emitter[3])
+    sheet.metal(4, joint - 1.5, emitter[1], q3[0].left - 0.1, emitter[3])
     sheet.via(4, 5, joint - 1.5, emitter[1], joint + 1.5, emitter[3])
 
-    comb = q3.base_comb()
-    sheet.via(2, 7, q3.centre - 1.2, base + 33.0, q3.centre + 1.2, comb[3])
+    # Bases on one Metal2 bar, dropped from the bypass plane at every device but the first,
+    # whose comb carries the base feed.
+    combs = [device.base_comb() for device in q3]
+    sheet.metal(2, combs[0][0], combs[0][1], combs[-1][2], combs[0][3])
+    for device in q3[1:]:
+        sheet.via(2, 7, device.centre - 1.2, base + 33.0, device.centre + 1.2, combs[0][3])
+    comb = combs[0]
     comb_top = comb[3]
 
     third = base + 32.45
@@ -691,10 +740,10 @@ def radio_row(sheet, bottom, width):
     sheet.via(1, 3, lower[0], lower[1], lower[2], lower[3])
     sheet.metal(3, lower[0], third - 0.25, lower[2], lower[3])
 
-    first, last = rppd_chain(sheet, width - 28.0, third - 1.0 - 7.74, 0.5, 15.48, 2, 1.5)
+    first, last = rppd_chain(sheet, qref3.x - 1.55, third - 1.0 - 7.74, 0.5, 15.48, 2, 1.5)
     sheet.via(1, 3, first[0], first[1], first[2], first[3])
     sheet.metal(3, first[0], first[1], first[2], third)
-    sheet.metal(3, width - 30.8, third - 0.25, feed_x + 0.5, third + 0.25)
+    sheet.metal(3, qref3.x - 4.35, third - 0.25, feed_x + 0.5, third + 0.25)
     drop = qref3.collector_stack(3)
     sheet.metal(3, qref3.x - 0.75, third - 0.25, qref3.x - 0.25, drop[3])
     comb = qref3.base_comb()
@@ -702,9 +751,9 @@ def radio_row(sheet, bottom, width):
     sheet.metal(2, last[0], last[1], last[2], comb[3])
 
     # ref3 comes up west of the bypass block and runs east above it
-    spine, level = width - 83.4, block_top + 1.3
-    sheet.metal(3, spine - 0.25, level - 0.25, width - 30.3, level + 0.25)
-    sheet.metal(3, width - 30.8, level - 0.25, width - 30.3, third)
+    spine, level = qref3.x - 56.95, block_top + 1.3
+    sheet.metal(3, spine - 0.25, level - 0.25, qref3.x - 3.85, level + 0.25)
+    sheet.metal(3, qref3.x - 4.35, level - 0.25, qref3.x - 3.85, third)
     landings["ref3"] = (spine, level)
 
     # reference emitter resistor
@@ -716,18 +765,20 @@ def radio_row(sheet, bottom, width):
     sheet.metal(2, tap, upper[1], tap + 0.5, qref3.emitter[3])
     sheet.metal(1, lower[0], block_top - 1.0, lower[0] + 1.0, lower[3])
 
-    # Base bypass: two rows of four under Q3, every PLUS feed up to a TopMetal2 plane that drops
-    # onto the comb, every MINUS feed down to its own frame. The PCell leaves a gap in the frame
-    # under MINUS, which the stack's Metal1 fills.
-    west = width - 0.5 - 4 * 20.4
+    # Base bypass: two rows of four under Q3, every PLUS feed up to a TopMetal2 plane whose
+    # strips drop onto the base bar, every MINUS feed down to its own frame. The PCell leaves a
+    # gap in the frame under MINUS, which the stack's Metal1 fills. Strips rather than one plate
+    # keep the merged TopMetal2 under the kit's 30 um width limit without slits.
+    west = width - 2.5 - 4 * 20.4
     for row in range(2):
         for index in range(4):
             cap = RfMim(sheet, west + 20.4 * index, bottom + 2.5 + 20.4 * row, 9.2, 8.0, turn=270)
             sheet.via(1, 5, *cap.minus)
             x1, y1, x2, y2 = cap.plus
             sheet.cuts("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, 0.9, 1.06)
-    sheet.metal(7, west, bottom + 2.5 + 18.4, width - 0.5, block_top)
-    sheet.metal(7, q3.centre - 6.0, block_top - 1.0, q3.centre + 6.0, comb_top)
+    sheet.metal(7, west, bottom + 2.5 + 18.4, width - 2.5, block_top)
+    for device in q3[1:]:
+        sheet.metal(7, device.centre - 2.5, block_top - 1.0, device.centre + 2.5, comb_top)
     return landings
 
 
@@ -756,7 +807,7 @@ def build(path):
 
     # low-frequency area
     width = WIDTH
-    spines = {"ref1": 49.85, "ref2": 109.15, "ref3": width - 83.4}
+    spines = {"ref1": 103.85, "ref2": 193.15, "ref3": 208.6}
     column = Column(sheet, inverter_cell, low_frequency_rows(), LOW_PINS, spines)
     bottom = column.build(1.0) + 1.0
     assert column.right <= width, column.right
