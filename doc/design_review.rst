@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are still open. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -190,26 +190,26 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - W2
      - Over another draw of 30 samples Q1 spread by 11.6% (sigma), Q2 by 14.7% and Q3 by 5.3%, and the self-test does not see it.
      - major
-     - Open. Rows ic_q1_spread to ic_q3_spread print each stage's spread over 30 samples at every corner (sigma over mean, budgets 13, 15 and 6%), and ``make sensitivity`` measures what each stage's current and size cost each RF row (README, stage currents and their budget). The currents cost 0.61 dB of least S21 at ss_hot and 1.27 dB of S11 at ff_cold at 2.1 sigma. S22 follows Q3's size, not any current.
+     - Q1, Q2 and Q3 are rows of ten, six and five one-emitter instances. Rows ic_q1_spread to ic_q3_spread print each stage's spread over 30 samples at every corner (sigma over mean, budgets 13, 15 and 6%), and in the CI run on 97fc301 they read at most 9.4, 9.1 and 5.0%. ``make sensitivity`` (run on 1887a91, before the split) measured what each stage's current and size cost each RF row. S22 follows Q3's size, not any current.
      - rows ic_q1_spread, ic_q2_spread, ic_q3_spread, ``doc/sensitivity.md``
    * - W3
      - S21 from 57 to 64 GHz at ss_hot reads 9.53 dB at 64 GHz at nominal and 8.34 dB in the worst sample.
      - major
-     - Open. The sparams sweep runs in 0.5 GHz steps, prints the least S21 across the band, its ripple and its peak, and rows s21_band and s21_band_mismatch hold it at 10 dB. Both miss at ss_hot and stand in the pending list.
-     - rows s21_band, s21_band_mismatch (pending)
+     - The sparams sweep runs in 0.5 GHz steps and prints the least S21 across the band, its ripple and its peak. Rows s21_band and s21_band_mismatch hold it at 10 dB. With the response centred on the slow corners, the CI run on 97fc301 reads 10.96 dB at ss_hot at nominal and 10.20 dB in the worst sample. At ss_hot_bcs 3 of 30 samples read under 10 dB (worst 9.85 dB, outside CI, pending row band_crossings).
+     - rows s21_band, s21_band_mismatch, ``doc/crossings.md``
    * - W4
      - S22's row stood as out of reach after three attempts that named the reference side of Q3's mirror.
      - major
-     - Open, no longer out of reach. The sensitivity study shows that Q3's size sets S22 (1.3 to 1.6 dB for 10%). Q3 as eight one-emitter instances, retuned, cut the misses from 24 to 2 of 120 but cost 0.8 dB of S21 and was not kept (attempt 4).
-     - row s22_mismatch (pending), ``doc/attempts/s22_mismatch_q3_eight_instances.md``
+     - Q3's size sets S22 (1.3 to 1.6 dB for 10%). Eight one-emitter instances cut the misses from 24 to 2 of 120 but cost 0.8 dB of S21 (attempt 4). Five one-emitter instances at 1.55 times the reference's density leave less of the output tank to Q3, and no sample of the CI run on 97fc301 misses (worst -10.26 dB at ff_cold). S22 still misses at ff_cold_wcs (outside CI, pending row s22_crossings).
+     - row s22_mismatch, ``doc/attempts/s22_mismatch_q3_five_instances.md``
    * - X2
      - Re-centring alone cannot hold the band row at ss_hot in every sample.
      - major
-     - Open, with W3.
-     - rows s21_band, s21_band_mismatch
+     - The output network alone traded the band at ss_hot against S22 at ff_cold (note on band gain against S22). The worst sample's last 0.5 dB came from the smaller Q3, which raised the band's least S21 at ss_hot by 0.9 dB at equal S22, and from 1.74 mA kept in it by lighter degeneration. The main stage's damping fell from 300 ohm to 5.3 kohm with a shorter feedback line, and the loop's gain margin stays at 7.28 dB or more.
+     - rows s21_band, s21_band_mismatch, loop_gain_margin
    * - X3
      - Matched stage currents are not affordable at 9 mW, and DC degeneration of Q1 and Q2 would take the legs' headroom.
      - major
-     - Measured first, as X3 asks: the currents' costs fit the S11 margin and need about 0.6 dB of band margin at ss_hot. The remaining spread of S22 and S11 comes from the devices' sizes, which splitting addresses without more current.
-     - ``doc/sensitivity.md``, README budget table
+     - Measured first, as X3 asks: the currents' costs fit the S11 margin and need about 0.6 dB of band margin at ss_hot. The devices are split without more reference current, and Q1 and Q2 carry no DC degeneration. DC power at tt is 8.81 mW.
+     - ``doc/sensitivity.md``, README budget table, row power_budget
 

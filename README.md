@@ -7,7 +7,7 @@ The sign-off rows are judged on the drawn core after capacitance extraction, wit
 ## Block diagram
 
 ```
-                  feedback line (Z0 94 ohm, 61 deg) + 8.3 ohm + Cf
+                  feedback line (Z0 104 ohm, 50 deg) + 5 ohm + Cf
                    +--------------------------------------+
                    |                                      |
 rfin --+--| |--+-- in --> Q1 main, CE --- x --+-- Lxs --| |--+
@@ -16,7 +16,7 @@ rfin --+--| |--+-- in --> Q1 main, CE --- x --+-- Lxs --| |--+
        |          Ca                              Cy        |                   |  Cc   |
       vss                                                  Ls                  Lo, Rd   Lrf || Crf
                                                             |                   |       |
-                                                  26.6 ohm || 8 MIMs           vdd     vss
+                                                  15.4 ohm || 8 MIMs           vdd     vss
 
 iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3)
               |  in test mode each stage's own PMOS leg is steered into the sense path
@@ -24,21 +24,21 @@ iref --> bias mirrors --> ref1, ref2, ref3 (one-emitter references of Q1, Q2, Q3
          window comparator --> cmp --> lna60_seq (clk, rst_n, pd, test_start) --> pass[2:0], test_done
 ```
 
-The collector coils Lx and Ly (400 and 375 pH) go to vdd. The x branch into the summing node is inductive at 60 GHz (Lxs of 75 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at 0.25 to 0.37 over the corners, and the gain comes from g2 and the matched tank at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
+The collector coils Lx and Ly (400 and 310 pH) go to vdd. The x branch into the summing node is inductive at 60 GHz (Lxs of 68 pH, with Cx only a DC block), so that its admittance matches g2 b in phase and Q1's noise cancels. The loop gain A b of the main stage is set for the input match alone, at 0.25 to 0.37 over the corners, and the gain comes from g2 and the matched tank at Q3's collector. Raising A b towards 1 costs gain, noise figure and stability (see the design review, row S1).
 
-The main stage's loop also runs through the feedback line near its half-wave frequency, where the fast, cold HBTs still have gain. Over mismatch at ff_cold it oscillated near 116 GHz at the input, so the loop gets loss there: Rx, a 300 ohm rppd across Lx, lowers the Q of the main collector's tank, and an 8.3 ohm rppd sits in series with the feedback line. Together they cost about 0.55 dB of S21 at ss_hot and hold the loop's gain margin at 6.5 dB or more (see the note on the input oscillation).
+The main stage's loop also runs through the feedback line near its half-wave frequency, where the fast, cold HBTs still have gain. Over mismatch at ff_cold the first cut oscillated near 116 GHz at the input (see the note on the input oscillation). The line is now 50 degrees long, which moves the loop's -180 degree point down to 89 to 101 GHz over the corners, and a 5.3 kohm rppd across Lx and a 5 ohm rppd in series with the line are enough to hold the loop's gain margin at 7 dB or more.
 
-Q3's emitter returns to vss through Ls (346 pH) and a 26.6 ohm rppd, which eight small RF MIMs bypass above a few GHz. Its reference carries 216 ohm, so both drop about 50 mV. The degeneration narrows Q3's current spread over mismatch to about 5%, and Q3 no longer follows the coil's own DC resistance.
+Q3 is five one-emitter devices at 0.35 mA an emitter, against a one-emitter reference at 0.225 mA. Its emitter returns to vss through Ls (200 pH) and a 15.4 ohm rppd, which eight small RF MIMs bypass above a few GHz, and the reference carries 216 ohm. The two drops, 28 and 48 mV, set Q3's emitters at 1.55 times the reference's density, so that a smaller Q3 still carries about 1.75 mA. A smaller Q3 leaves less of the output tank to its junctions, whose capacitance moves with the corners (see the note on band gain against S22).
 
-The output is double-tuned. Lo (151 pH) resonates Q3's collector node, a 20 fF MIM (Cc) couples it to a second resonator at rfout (44 pH with an 8.8 um RF MIM), and a 1.4 kohm rppd (Rd) from o to vdd lowers the first resonator's Q so that S22 holds across 57 to 64 GHz with the MIMs at either extreme. The network was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout).
+The output is double-tuned. Lo (161.9 pH) resonates Q3's collector node, a 21 fF MIM (Cc) couples it to a second resonator at rfout (55.3 pH with a 7.74 um RF MIM), and a 1.13 kohm rppd (Rd) from o to vdd lowers the first resonator's Q so that S22 holds across 57 to 64 GHz at every corner and over mismatch. The network was tuned to the extracted core, because a few femtofarads at o detune it (see the note on the output match and the layout).
 
-Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries its plate and feed inductance and its substrate network. Only the 20 fF coupling MIM, under the RF model's 7 um, stays cap_cmim. Coils and line sections are lossy windings (`ip/winding.spice`) with a DC resistance of their own, from their drawn TopMetal2 (0.2 to 1.5 ohm), and their skin loss in two R parallel L sections, so that the loss rises about as the square root of frequency. A winding's Q is 15 at 60 GHz, 20.5 at 107 GHz and 29 at 200 GHz, and each coil's winding capacitance puts its self-resonance at 250 GHz. The feedback line has 24 sections, under 9 degrees each at 200 GHz.
+Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries its plate and feed inductance and its substrate network. Only the 21 fF coupling MIM, under the RF model's 7 um, stays cap_cmim. Coils and line sections are lossy windings (`ip/winding.spice`) with a DC resistance of their own, from their drawn TopMetal2 (0.2 to 1.5 ohm), and their skin loss in two R parallel L sections, so that the loss rises about as the square root of frequency. A winding's Q is 15 at 60 GHz, 20.5 at 107 GHz and 29 at 200 GHz, and each coil's winding capacitance puts its self-resonance at 250 GHz. The feedback line has 24 sections, under 9 degrees each at 200 GHz.
 
 | Block | File | Contents |
 |---|---|---|
-| Main stage | `ip/main_stage.spice` | Q1 (npn13G2, Nx 10, 2.75 mA), its one-emitter reference, Cf |
-| Auxiliary stage | `ip/aux_stage.spice` | Q2 (Nx 6, 1.8 mA), its reference, Ca |
-| Summing stage | `ip/sum_stage.spice` | Q3 (Nx 8, 1.8 mA), its reference with a 216 ohm emitter rppd, Cx, Cy, base bypass of eight MIMs |
+| Main stage | `ip/main_stage.spice` | Q1 (ten npn13G2 of Nx 1, 2.75 mA), its one-emitter reference, Cf |
+| Auxiliary stage | `ip/aux_stage.spice` | Q2 (six of Nx 1, 1.8 mA), its reference, Ca |
+| Summing stage | `ip/sum_stage.spice` | Q3 (five of Nx 1, 1.74 mA), its reference with a 216 ohm emitter rppd, Cx, Cy, base bypass of eight MIMs |
 | Bias | `ip/bias.spice` | MOS mirrors from iref, one PMOS gate node a stage, power-down, test-mode steering |
 | Window comparator | `ip/window_comparator.spice` | sense mirrors and rppd, edge divider, muxes, two-stage comparator |
 | Core | `ip/lna60_core.spice`, `layout/lna60_core.py` | the drawn cell, its schematic and its layout script |
@@ -64,33 +64,33 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 3ce07b9 (7.2 minutes of wall time and 44.8 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF OPEN on `lna60.toml`, whose open items (S22 and the band's least S21 over mismatch, the band's least S21 at ss_hot and Q1's current spread at ff_cold) stand in the pending list, and SIGNOFF PASS on `lna60_core.toml`. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 97fc301 (12.9 minutes of wall time and 83.5 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF PASS on both `lna60.toml` and `lna60_core.toml`. The comparator margins, the bias error, the model's rows and the table of further figures below were not read again from that run, and come from the CI run on 3ce07b9, before the RF devices were split. The schematic rows use wire loads estimated for the single devices, which read the split devices' input net 16 fF light, so the schematic's S11 at ff_cold (-7.19 dB) is not the drawn design's. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted | 14.58 | 14.07 | 11.22 | 16.65 | sparams |
-| | | schematic | 14.14 | 13.71 | 10.95 | 16.05 | sparams_schematic |
-| Least S21, 57 to 64 GHz (dB) | at least 10 | extracted | 13.67 | 12.74 | **9.53** | 14.53 | sparams |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.39 | -11.88 | -11.41 | -10.91 | sparams |
-| | | schematic | -10.56 | -13.66 | -13.32 | -9.12 | sparams_schematic |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.81 | -11.92 | -11.49 | -11.86 | sparams |
-| | | schematic | -14.50 | -13.00 | -12.30 | -11.14 | sparams_schematic |
-| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.74 | 3.64 | 5.08 | 2.82 | noise |
-| | | schematic | 3.83 | 3.71 | 5.08 | 2.93 | noise_schematic |
-| Least K, 1 to 120 GHz | at least 1 | extracted | 17.9 | 19.3 | 20.7 | 16.1 | sparams |
-| | | schematic | 31.1 | 31.3 | 35.0 | 28.3 | sparams_schematic |
-| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.984 | 0.984 | 0.984 | 0.984 | sparams |
-| | | schematic | 0.984 | 0.984 | 0.984 | 0.984 | sparams_schematic |
-| Least K, 120 to 200 GHz | at least 1 | extracted | 264 | 433 | 602 | 109 | sparams |
+| S21 at 60 GHz (dB) | at least 10 | extracted | 15.03 | 14.62 | 11.96 | 16.86 | sparams |
+| | | schematic | 14.08 | 13.85 | 11.26 | 15.81 | sparams_schematic |
+| Least S21, 57 to 64 GHz (dB) | at least 10 | extracted | 13.95 | 14.03 | 10.96 | 14.88 | sparams |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | extracted | -12.59 | -12.79 | -12.18 | -10.57 | sparams |
+| | | schematic | -8.36 | -10.22 | -10.35 | -7.19 | sparams_schematic |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | extracted | -12.48 | -11.71 | -12.10 | -11.34 | sparams |
+| | | schematic | -14.44 | -13.43 | -14.11 | -10.95 | sparams_schematic |
+| NF at 60 GHz (dB) | at most 6.5 | extracted | 3.77 | 3.66 | 5.05 | 2.89 | noise |
+| | | schematic | 4.18 | 4.04 | 5.37 | 3.28 | noise_schematic |
+| Least K, 1 to 120 GHz | at least 1 | extracted | 13.5 | 14.5 | 15.3 | 12.8 | sparams |
+| | | schematic | 28.6 | 28.5 | 31.4 | 27.7 | sparams_schematic |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | extracted | 0.985 | 0.985 | 0.985 | 0.985 | sparams |
+| | | schematic | 0.985 | 0.985 | 0.985 | 0.985 | sparams_schematic |
+| Least K, 120 to 200 GHz | at least 1 | extracted | 255 | 333 | 443 | 141 | sparams |
 | Least mu, 1 to 200 GHz | at least 1 | extracted | 1.008 | 1.008 | 1.008 | 1.008 | sparams |
-| Tone gain after power-up (dB) | at least 10 | extracted | 14.55 | 14.01 | 11.14 | 16.68 | function |
-| DC power (mW) | at most 18, at tt | extracted | 8.76 | 7.33 | 7.43 | 10.31 | function |
-| DC power budget (mW), stretch | at most 9, at tt | extracted | 8.76 | | | | function |
-| NF at tt (dB), stretch | at most 5 | extracted | 3.74 | | | | noise |
-| Q1's share of output noise | at most 0.35 | schematic | 0.221 | 0.231 | 0.275 | 0.164 | noise_schematic |
-| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.298 | 0.297 | 0.243 | 0.374 | loop |
-| Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 8.94 | 9.53 | 11.62 | 6.57 | loop |
-| Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 68.8 | 67.7 | 69.7 | 70.1 | quiet |
+| Tone gain after power-up (dB) | at least 10 | extracted | 15.02 | 14.59 | 11.91 | 16.89 | function |
+| DC power (mW) | at most 18, at tt | extracted | 8.81 | | | | function |
+| DC power budget (mW), stretch | at most 9, at tt | extracted | 8.81 | | | | function |
+| NF at tt (dB), stretch | at most 5 | extracted | 3.77 | | | | noise |
+| Q1's share of output noise | at most 0.35 | schematic | 0.238 | 0.251 | 0.295 | 0.182 | noise_schematic |
+| Loop gain A b at 60 GHz | at most 0.5 | extracted | 0.360 | 0.359 | 0.298 | 0.430 | loop |
+| Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 9.94 | 10.46 | 12.78 | 7.28 | loop |
+| Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 70.7 | 71.5 | 71.7 | 73.7 | quiet |
 | Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
 | Least comparator margin over 30 samples (mV) | | schematic | 21.5 | 24.6 | 24.5 | 17.7 | selftest |
 | Largest bias error against nominal (%) | at most 10 | extracted | 3.83 | 1.55 | 1.84 | 9.70 | core_dc |
@@ -109,20 +109,20 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 
 | Row over mismatch | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | 13.75 | 13.28 | 10.58 | 15.77 |
-| Least S21, 57 to 64 GHz (dB) | at least 10 | 12.89 | 11.67 | **8.34** | 13.56 |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | -9.86 | -9.34 | -9.41 | -8.93 |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | **-9.62** | **-8.70** | **-8.22** | **-8.93** |
-| NF at 60 GHz (dB) | at most 6.5 | 4.02 | 3.90 | 5.32 | 3.09 |
-| Least K, 1 to 120 GHz | at least 1 | 13.8 | 15.2 | 16.4 | 12.3 |
-| Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.984 | 0.984 | 0.984 | 0.984 |
-| Least K, 120 to 200 GHz | at least 1 | 157 | 262 | 383 | 52 |
+| S21 at 60 GHz (dB) | at least 10 | 14.45 | 14.11 | 11.39 | 16.13 |
+| Least S21, 57 to 64 GHz (dB) | at least 10 | 13.27 | 13.34 | 10.20 | 14.05 |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | -11.65 | -11.53 | -11.17 | -9.82 |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | -11.55 | -10.80 | -11.04 | -10.26 |
+| NF at 60 GHz (dB) | at most 6.5 | 3.87 | 3.75 | 5.15 | 3.00 |
+| Least K, 1 to 120 GHz | at least 1 | 12.4 | 13.4 | 14.2 | 11.7 |
+| Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.985 | 0.985 | 0.985 | 0.985 |
+| Least K, 120 to 200 GHz | at least 1 | 216 | 276 | 372 | 116 |
 | Least mu, 1 to 200 GHz | at least 1 | 1.008 | 1.008 | 1.008 | 1.008 |
-| Q1's current, sigma over mean | at most 0.13 | 0.106 | 0.097 | 0.078 | **0.131** |
-| Q2's current, sigma over mean | at most 0.15 | 0.126 | 0.118 | 0.100 | 0.148 |
-| Q3's current, sigma over mean | at most 0.06 | 0.053 | 0.049 | 0.055 | 0.049 |
+| Q1's current, sigma over mean | at most 0.13 | 0.077 | 0.070 | 0.057 | 0.094 |
+| Q2's current, sigma over mean | at most 0.15 | 0.079 | 0.073 | 0.062 | 0.091 |
+| Q3's current, sigma over mean | at most 0.06 | 0.049 | 0.044 | 0.050 | 0.046 |
 
-S22 misses in 24 of the 120 samples and stands in the pending list. Its first three attempts named the reference side of Q3's mirror, but the sensitivity study below shows that Q3's own size sets it, and a fourth attempt with Q3 as eight one-emitter instances cut the misses to 2 of 120 at a cost of 0.8 dB of gain and was not kept (see the note on S22 over mismatch and the attempt records in `doc/attempts/`). The row is open, not out of reach. Every other row holds in every sample. Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
+Every row holds in every sample. S22 over mismatch, open since the first drawn core, holds since Q3 became five one-emitter devices at 1.55 times its reference's density (see the attempt records in `doc/attempts/` and the note on band gain against S22). Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 
 The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V.
 
@@ -146,40 +146,42 @@ Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB and NF t
 
 ### Stage currents and their budget
 
-The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. `make sensitivity` (`doc/sensitivity.md`, extracted core) measures how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller, close to what the area draw does, which moves its junction capacitances with its current). The spread of each current comes from the CI run on 1887a91, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean). The cost of a stage in a row is the row's change for a 10% change of current, scaled to 2.1 sigma, where the worst of 30 samples lies.
+The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. Each RF device is therefore a row of separate one-emitter instances, whose draws average. `make sensitivity` (`doc/sensitivity.md`, extracted core) measured how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller). That study ran on 1887a91, before the split, and was not run again. The spreads below come from the CI run on 97fc301, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean), and the costs are the study's change for 10% of current, scaled to 2.1 sigma of the budget, where the worst of 30 samples lies.
 
-| Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB) | S11 at ff_cold (dB) | S22 (dB) |
+| Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB), at the budget | S11 at ff_cold (dB), at the budget | S22 (dB) |
 |---|---|---|---|---|---|
-| Q1 | 7.6 to 12.9% (13.1% at ff_cold as the row reads it, with n - 1; budget 13%) | Nx 10 against an Nx 1 reference | 0.43 | 1.23 | under 0.1 |
-| Q2 | 9.8 to 14.6% (budget 15%) | Nx 6 against an Nx 1 reference | 0.33 | 0.27 | under 0.1 |
-| Q3 | 4.8 to 5.4% (budget 6%) | Nx 8 against an Nx 1 reference, 50 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
+| Q1 | 5.7 to 9.4% (budget 13%) | ten Nx 1 against an Nx 1 reference, about 10.5% expected | 0.43 | 1.23 | under 0.1 |
+| Q2 | 6.2 to 9.1% (budget 15%) | six Nx 1 against an Nx 1 reference, about 10.8% expected | 0.33 | 0.27 | under 0.1 |
+| Q3 | 4.4 to 5.0% (budget 6%) | five Nx 1 against an Nx 1 reference at 1.55 times its density, 28 and 48 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
 
-The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moves S22 by 1.3 to 1.6 dB at tt, ss_cold and ff_cold, because its collector junction capacitances tune the first output resonator. One draw of Q3's area is therefore worth about 2.9 dB of S22 at 2.1 sigma, against margins of 1.5 to 2.8 dB at nominal, which is why S22 misses over mismatch. In the same way Q1's size moves S11 by 1.0 to 1.6 dB for 10% (Q1's capacitance is part of the input match) and least S21 by up to 0.5 dB at ff_cold. Splitting a device into separate one-emitter instances averages their draws (3.5% for eight), which is the lever for S22 and S11. The currents' own costs add up (root sum of squares) to 0.61 dB of least S21 at ss_hot and 1.27 dB of S11 at ff_cold, so the band needs that much margin at ss_hot at nominal beyond what the sizes take.
+The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 by 1.3 to 1.6 dB, because its collector junction capacitances tune the first output resonator. Five separate instances average their area draws to about 4.5%, and a smaller Q3 leaves less of the tank to its junctions. In the same way Q1's size moves S11 (Q1's capacitance is part of the input match), and ten instances average to about 3.2%. Over the CI run's samples the band's least S21 at ss_hot stays 0.76 dB under its nominal 10.96 dB and S22 at ff_cold 1.08 dB over its nominal -11.34 dB. No current was added to the references. DC power at tt is 8.81 mW, against 8.76 mW before the split.
 
-The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. At the crossings S22 misses at ff_cold_wcs and, over mismatch, at every crossing, and one sample each misses S11 at ff_hot_lv and S21 at ss_hot_bcs.
+The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. With this design S22 misses at ff_cold_wcs, at nominal and in every sample, and the band's least S21 at ss_hot_bcs misses in 3 of 30 samples. S11 and S21 at 60 GHz hold in every sample at every crossing.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch, S22, S11 and S21 over mismatch at the crossings outside CI, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, CI's CPU cost over its budget, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
 
 ## Layout
 
-The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 208 um by 420 um (87,431 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane that drops onto Q3's base comb, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
+The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 310.5 um by 419.7 um (130,330 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Each RF device is a row of one-emitter HBTs 7.85 um apart (ten for Q1, six for Q2, five for Q3), with one Metal2 bar each for collectors, bases and emitters, and grounded Metal1 between the rings. Q1's base bar is fed from the input line at two points, which keeps its resistance near the single device's. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane whose strips drop onto Q3's base bar, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
 
 ![lna60_core](doc/layout.png)
 
-Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits 1.55 um from its RF device.
+Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits at the end of its RF device's row.
 
-The capacitance that the layout adds at the RF nets was read from the extracted netlist of the core's sign-off run (`signoff run signoff/lna60_core.toml`). It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. The loop bench reads the input node's capacitance (match removed) at tt as 105.1 fF on the extracted core (sign-off run) against 80.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), inside the input node's budget of 140 fF. The first drawn core read 79.9 fF. We expect most of the rise to come from the RF MIM models of Ca and Cf, whose plate and feed inductance raises their effective capacitance at 60 GHz, but we did not separate that from the retuned feedback network.
+The capacitance that the layout adds at the RF nets was read from the extracted netlist of the core's sign-off run (`signoff run signoff/lna60_core.toml`). It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. Before the split, the loop bench read the input node's capacitance (match removed) at tt as 105.1 fF on the extracted core (CI run on 3ce07b9) against 80.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), inside the input node's budget of 140 fF. The first drawn core read 79.9 fF. We expect most of the rise to come from the RF MIM models of Ca and Cf, whose plate and feed inductance raises their effective capacitance at 60 GHz, but we did not separate that from the retuned feedback network.
 
 | Net | Extracted, total (fF) | To vss (fF) | Budget for wiring (fF) |
 |---|---|---|---|
-| in | 20.2 | 16.1 | under 30 |
-| x | 7.8 | 7.4 | under 15 |
-| s | 21.9 | 12.5 | under 15 |
-| o | 6.9 | 4.4 | under 15 |
+| in | 36.0 | 31.9 | under 30 |
+| x | 14.7 | 14.3 | under 15 |
+| y | 15.3 | 13.3 | under 15 |
+| Q2's base | 18.0 | 15.9 | under 15 |
+| s | 23.9 | 15.0 | under 15 |
+| o | 6.5 | 4.4 | under 15 |
 
-At s the total is over the budget. About 6.5 fF of it is coupling to xs and y, in parallel with Cx and Cy, and the rest grew with the RF MIMs' wide feeds and the 38 um strap from Cx and Cy to Q3's emitter, which passes Q3's reference.
+The figures come from the extracted netlist of `signoff run signoff/lna60_core.toml` on 97fc301. At in, Q2's base, y and s the totals are over the budgets. The rows of one-emitter devices added 15.8 fF at in (the longer input line, the base bar and each device's own base metal) and about 7 fF at x and at Q2's base, and the input match was retuned for it (see the note on the input match after the split). At s about 6 fF is coupling to xs, y and o, in parallel with Cx and Cy, and the rest grew with the RF MIMs' wide feeds and the strap from Cx and Cy to Q3's emitters.
 
-The eight units of Q3's base bypass share one TopMetal2 plane and one 2.4 um stack onto Q3's base comb, and the farthest unit is about 60 um from it. The capacitance-only extraction carries no inductance of that path. On the schematic, 10 and 25 pH in series with the whole bank left least K over 30 samples at ff_cold at 19.7 and 7.0, so the stability rows do not rest on the bank being ideal.
+The eight units of Q3's base bypass share one TopMetal2 plane and drops onto Q3's base bar between the devices. The capacitance-only extraction carries no inductance of that path. On the schematic, 10 and 25 pH in series with the whole bank left least K over 30 samples at ff_cold at 19.7 and 7.0, so the stability rows do not rest on the bank being ideal.
 
 ## Setting up and running
 

@@ -13,7 +13,22 @@ The four sign-off corners pair slow transistors with a low supply and fast ones 
 
 The two passive crossings take the supply and temperature that hurt most. Slow HBTs at 1.08 V and 85 C give the least gain and the most noise, and fast HBTs at 1.32 V and -20 C give the most gain, the least K and the highest collector voltage.
 
-## Results
+## Results on the split devices
+
+The RF devices are now rows of one-emitter instances and the network was re-centred (commit 97fc301). For that design only the sparams bench was run at the six crossings, at nominal and over 30 mismatch samples each, with `signoff sim crossings/lna60_crossings.toml sparams --corner ...` on the extracted core, on 23 December 2026. The noise, loop and self-test benches were not run again at the crossings, so the older tables below stand for them.
+
+| Crossing | S21 (dB) | Least S21, band (dB) | S11 (dB) | S22 (dB) | K | Worst S21 over 30 (dB) | Worst band S21 over 30 (dB) | Worst S11 over 30 (dB) | Worst S22 over 30 (dB) | S22 misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 15.12 | 14.51 | -13.18 | -11.43 | 13.9 | 14.66 | 13.99 | -11.83 | -10.53 | 0 of 30 |
+| ff_hot_lv | 14.27 | 12.35 | -9.27 | -12.40 | 13.0 | 13.47 | 11.43 | -8.63 | -11.05 | 0 of 30 |
+| tt_cold | 16.11 | 14.99 | -12.91 | -12.40 | 13.4 | 15.54 | 14.31 | -11.96 | -11.46 | 0 of 30 |
+| tt_hot | 13.73 | 12.72 | -12.08 | -12.56 | 13.7 | 13.14 | 12.03 | -11.21 | -11.68 | 0 of 30 |
+| ss_hot_bcs | 11.40 | 10.50 | -11.79 | -11.56 | 18.1 | 10.80 | **9.85** | -10.98 | -10.20 | 0 of 30 |
+| ff_cold_wcs | 17.59 | 16.41 | -13.14 | **-9.05** | 11.5 | 16.96 | 15.71 | -12.22 | **-8.40** | 30 of 30 |
+
+S21 at 60 GHz and S11 hold in every sample at every crossing, so the earlier misses of S11 at ff_hot_lv and S21 at ss_hot_bcs are gone. S22 misses at ff_cold_wcs at nominal and in every sample. There the wcs MIMs and resistors meet the fast, cold HBTs, and S22 sits at about -9 dB from 57 to 60 GHz, a level rather than a shift. A lighter coupling (Cc of 18.7 fF with Lo of 173 pH, found by a search over the four corners and six crossings at nominal) held S22 at -10.92 dB or better at every corner and crossing at nominal, but widened S22's spread over mismatch so that 6 of the 120 sign-off samples missed, and it was not kept. The band's least S21 at ss_hot_bcs misses in 3 of 30 samples. Both stand in the pending list.
+
+## Results on the single devices
 
 The figures below come from one run of `make crossings` and one of `make mismatch` on commit 3883c1d, the design as signed off except for documents (extracted core for the RF columns, schematic for the self-test). Since then the 300 ohm damping rppd across Lx was redrawn at the kit's least length (297.6 to 297.4 ohm at tt), which moved the sign-off figures by at most 0.03 dB (S11 at ff_cold, CI runs on 3f01cc0 and ef2758f), so these records were not run again.
 

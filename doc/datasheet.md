@@ -67,53 +67,53 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 
 ## Performance
 
-Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 12:00 UTC with verdicts OPEN and PASS (signoff 1.6c).
+Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 17:44 UTC with verdicts PASS and PASS (signoff 1.6c).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | extracted layout | 14.58 | 14.07 | 11.22 | 16.65 | met |
-| Noise figure at 60 GHz, 50 ohm source referred to 290 K (dB) | at most 6.5 | extracted layout | 3.744 | 3.642 | 5.080 | 2.824 | met |
-| Largest S11 from 57 to 64 GHz (dB) | at most -8 | extracted layout | -12.39 | -11.88 | -11.41 | -10.91 | met |
-| Least Rollet K from 1 to 120 GHz | at least 1 | extracted layout | 17.89 | 19.27 | 20.71 | 16.06 | met |
-| Largest \|Delta\| from 1 to 120 GHz | at most 1 | extracted layout | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
-| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 31.06 | 31.25 | 34.92 | 28.32 | met |
-| Largest \|Delta\| from 1 to 120 GHz, core schematic | at most 1 | schematic | 0.9840 | 0.9840 | 0.9840 | 0.9840 | met |
-| Transducer gain of a 60 GHz tone after power-up, typical corner (dB) | at least 10 | extracted layout | 14.55 |  |  |  | met |
-| Transducer gain of a 60 GHz tone after power-up (dB) | at least 10 | extracted layout | 14.55 | 14.01 | 11.14 | 16.68 | met |
-| DC power from the supply at 1.2 V (mW) | at most 18 | extracted layout | 8.764 |  |  |  | met |
-| DC power against the 9 mW budget (mW), stretch | at most 9 | extracted layout | 8.764 |  |  |  | met |
+| S21 at 60 GHz (dB) | at least 10 | extracted layout | 15.03 | 14.62 | 11.96 | 16.86 | met |
+| Noise figure at 60 GHz, 50 ohm source referred to 290 K (dB) | at most 6.5 | extracted layout | 3.771 | 3.661 | 5.048 | 2.895 | met |
+| Largest S11 from 57 to 64 GHz (dB) | at most -8 | extracted layout | -12.59 | -12.79 | -12.18 | -10.57 | met |
+| Least Rollet K from 1 to 120 GHz | at least 1 | extracted layout | 13.47 | 14.49 | 15.34 | 12.78 | met |
+| Largest \|Delta\| from 1 to 120 GHz | at most 1 | extracted layout | 0.9847 | 0.9847 | 0.9847 | 0.9847 | met |
+| Least Rollet K from 1 to 120 GHz, core schematic | at least 1 | schematic | 28.56 | 28.50 | 31.42 | 27.65 | met |
+| Largest \|Delta\| from 1 to 120 GHz, core schematic | at most 1 | schematic | 0.9847 | 0.9847 | 0.9847 | 0.9847 | met |
+| Transducer gain of a 60 GHz tone after power-up, typical corner (dB) | at least 10 | extracted layout | 15.02 |  |  |  | met |
+| Transducer gain of a 60 GHz tone after power-up (dB) | at least 10 | extracted layout | 15.02 | 14.59 | 11.91 | 16.89 | met |
+| DC power from the supply at 1.2 V (mW) | at most 18 | extracted layout | 8.806 |  |  |  | met |
+| DC power against the 9 mW budget (mW), stretch | at most 9 | extracted layout | 8.806 |  |  |  | met |
 | Correct 3-bit verdicts of 7 cases (nominal, +35% and -35% on each stage), untrimmed | at least 7 | schematic | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | met on the schematic |
 | S21 at 60 GHz, Verilog-A model against extracted transistors (dB) | at most 1 | model | 0 | 0 | 0 | 0 | met |
-| Noise figure at 60 GHz, typical corner (dB), stretch | at most 5 | extracted layout | 3.744 |  |  |  | met |
+| Noise figure at 60 GHz, typical corner (dB), stretch | at most 5 | extracted layout | 3.771 |  |  |  | met |
 | Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | not measured | not measured | not measured | not measured | not measured |
-| Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 87431 at the bounding box of lna60_core |
+| Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 130329 at the bounding box of lna60_core |
 | Failed checks of the sequencer's self-checking bench | at most 0 | RTL | 0 |  |  |  | met |
 | Outputs unknown after reset | at most 0 | RTL | 0 |  |  |  | met |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | routed gate-level netlist | 5.023 |  |  |  | met |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | routed gate-level netlist | 0.1121 |  |  |  | met |
 | Violations left by the detailed router | at most 0 | routed layout | 0 |  |  |  | met |
-| Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.2980 | 0.2968 | 0.2431 | 0.3737 | met |
-| Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 8.944 | 9.532 | 11.62 | 6.568 | met |
-| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 68.83 | 67.68 | 69.74 | 70.06 | met |
-| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.81 | -11.89 | -11.49 | -11.86 | met |
-| Least S21 from 57 to 64 GHz (dB) | at least 10 | extracted layout | 13.67 | 12.74 | 9.531 | 14.53 | unmet |
-| Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 263.9 | 432.7 | 601.9 | 108.6 | met |
+| Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.3603 | 0.3586 | 0.2979 | 0.4296 | met |
+| Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 9.936 | 10.46 | 12.78 | 7.276 | met |
+| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 70.72 | 71.48 | 71.66 | 73.70 | met |
+| Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.48 | -11.71 | -12.10 | -11.34 | met |
+| Least S21 from 57 to 64 GHz (dB) | at least 10 | extracted layout | 13.95 | 14.03 | 10.96 | 14.88 | met |
+| Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 254.7 | 332.7 | 442.8 | 141.2 | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz | at least 1 | extracted layout | 1.008 | 1.008 | 1.008 | 1.008 | met |
-| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 13.75 (30 samples) | 13.28 (30 samples) | 10.58 (30 samples) | 15.77 (30 samples) | met |
-| Least S21 from 57 to 64 GHz over mismatch (dB) | at least 10 | extracted layout | 12.89 (30 samples) | 11.67 (30 samples) | 8.343 (30 samples) | 13.56 (30 samples) | unmet |
-| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -9.863 (30 samples) | -9.337 (30 samples) | -9.406 (30 samples) | -8.934 (30 samples) | met |
-| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -9.565 (30 samples) | -8.698 (30 samples) | -8.224 (30 samples) | -8.929 (30 samples) | unmet |
-| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 4.022 (30 samples) | 3.896 (30 samples) | 5.322 (30 samples) | 3.093 (30 samples) | met |
-| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 13.75 (30 samples) | 15.15 (30 samples) | 16.37 (30 samples) | 12.24 (30 samples) | met |
-| Largest \|Delta\| from 1 to 120 GHz over mismatch | at most 1 | extracted layout | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | 0.9840 (30 samples) | met |
-| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 156.8 (30 samples) | 262.4 (30 samples) | 382.9 (30 samples) | 52.10 (30 samples) | met |
+| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 14.45 (30 samples) | 14.11 (30 samples) | 11.39 (30 samples) | 16.13 (30 samples) | met |
+| Least S21 from 57 to 64 GHz over mismatch (dB) | at least 10 | extracted layout | 13.27 (30 samples) | 13.34 (30 samples) | 10.20 (30 samples) | 14.05 (30 samples) | met |
+| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -11.65 (30 samples) | -11.53 (30 samples) | -11.17 (30 samples) | -9.819 (30 samples) | met |
+| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -11.55 (30 samples) | -10.80 (30 samples) | -11.04 (30 samples) | -10.26 (30 samples) | met |
+| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 3.875 (30 samples) | 3.746 (30 samples) | 5.149 (30 samples) | 2.997 (30 samples) | met |
+| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 12.38 (30 samples) | 13.45 (30 samples) | 14.25 (30 samples) | 11.66 (30 samples) | met |
+| Largest \|Delta\| from 1 to 120 GHz over mismatch | at most 1 | extracted layout | 0.9847 (30 samples) | 0.9847 (30 samples) | 0.9847 (30 samples) | 0.9847 (30 samples) | met |
+| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 215.7 (30 samples) | 275.6 (30 samples) | 371.9 (30 samples) | 116.3 (30 samples) | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz over mismatch | at least 1 | extracted layout | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | met |
-| Spread of Q1's collector current over mismatch, sigma over mean | at most 0.13 | extracted layout |  |  |  |  | unmet, 0.1058 at tt, sigma/mean of 30 samples, 0.09702 at ss_cold, sigma/mean of 30 samples, 0.07769 at ss_hot, sigma/mean of 30 samples, 0.1311 at ff_cold, sigma/mean of 30 samples |
-| Spread of Q2's collector current over mismatch, sigma over mean | at most 0.15 | extracted layout |  |  |  |  | met, 0.1265 at tt, sigma/mean of 30 samples, 0.1185 at ss_cold, sigma/mean of 30 samples, 0.09967 at ss_hot, sigma/mean of 30 samples, 0.1484 at ff_cold, sigma/mean of 30 samples |
-| Spread of Q3's collector current over mismatch, sigma over mean | at most 0.06 | extracted layout |  |  |  |  | met, 0.05280 at tt, sigma/mean of 30 samples, 0.04890 at ss_cold, sigma/mean of 30 samples, 0.05464 at ss_hot, sigma/mean of 30 samples, 0.04924 at ff_cold, sigma/mean of 30 samples |
-| Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2211 | 0.2306 | 0.2750 | 0.1641 | met |
+| Spread of Q1's collector current over mismatch, sigma over mean | at most 0.13 | extracted layout |  |  |  |  | met, 0.07672 at tt, sigma/mean of 30 samples, 0.06990 at ss_cold, sigma/mean of 30 samples, 0.05670 at ss_hot, sigma/mean of 30 samples, 0.09394 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q2's collector current over mismatch, sigma over mean | at most 0.15 | extracted layout |  |  |  |  | met, 0.07866 at tt, sigma/mean of 30 samples, 0.07339 at ss_cold, sigma/mean of 30 samples, 0.06238 at ss_hot, sigma/mean of 30 samples, 0.09127 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q3's collector current over mismatch, sigma over mean | at most 0.06 | extracted layout |  |  |  |  | met, 0.04897 at tt, sigma/mean of 30 samples, 0.04412 at ss_cold, sigma/mean of 30 samples, 0.04986 at ss_hot, sigma/mean of 30 samples, 0.04607 at ff_cold, sigma/mean of 30 samples |
+| Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2385 | 0.2506 | 0.2952 | 0.1817 | met |
 | Failed checks of pd and rst_n with the test clock stopped or between edges | at most 0 | RTL | 0 |  |  |  | met |
-| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 14.58 | 14.07 | 11.22 | 16.65 | met |
+| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 15.03 | 14.62 | 11.96 | 16.86 | met |
 | Failed checks of the sequencer's testbench on the synthesised netlist | at most 0 | routed gate-level netlist | 0 |  |  |  | met |
 | Largest error of the stage reference and comparator currents against nominal (%) | at most 10 | extracted layout | 3.826 | 1.553 | 1.835 | 9.697 | met |
 
@@ -125,21 +125,21 @@ Each sample runs the seven test cases (nominal, and 35% over and under on each s
 
 | Corner | Samples | Least margin (mV) | In run |
 |---|---|---|---|
-| tt | 30 | 21.5 | tt_sample_7 |
-| ss_cold | 30 | 24.6 | ss_cold_sample_7 |
-| ss_hot | 30 | 24.5 | ss_hot_sample_6 |
-| ff_cold | 30 | 17.7 | ff_cold_sample_7 |
+| tt | 30 | 18.6 | tt_sample_5 |
+| ss_cold | 30 | 21.5 | ss_cold_sample_5 |
+| ss_hot | 30 | 21.7 | ss_hot_sample_5 |
+| ff_cold | 30 | 14.9 | ff_cold_sample_5 |
 
 ## Plots
 
 ![S-parameters](plots/sparams.png)
 
-S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 12:00 UTC). The shaded band is 57 to 64 GHz.
+S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 17:44 UTC). The shaded band is 57 to 64 GHz.
 
 ![Noise figure](plots/nf.png)
 
-Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 12:00 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.08 dB against 3.74 dB at tt).
+Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 17:44 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.05 dB against 3.77 dB at tt).
 
 ![Layout of lna60_core](layout.png)
 
-The drawn core lna60_core (87431 um2 in the lna60_core run), from `make layout-plot`. The picture is not made by the sign-off run.
+The drawn core lna60_core (130329 um2 in the lna60_core run), from `make layout-plot`. The picture is not made by the sign-off run.
