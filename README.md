@@ -226,6 +226,6 @@ The measurement code (S-parameter reduction, K, Delta, noise figure and tone gai
 
 CI must land on any machine of the developers' kind. Those machines differ by about 1.7 times in speed and may have only 2 cores, and CI stops at 120 minutes. The budget follows from that limit. On a 2-core machine as slow as the slowest of the kind, with a loaded run 1.27 times slower than a lone one and a fifth kept spare, the whole of CI may take 0.8 x 2 x 120 / 1.27, about 150 CPU-minutes measured on that machine. lna60's share is 110 of them (about 65 on a machine 1.7 times faster), with the build, DRC, LVS and extraction counted in. The benches of today aim at three quarters of the share, to leave room for the comparator's decisions on the extracted core and a model built from stage benches.
 
-`make ci-cost` runs each bench once at tt, alone, and writes the cost table `doc/ci_cost.md`: each bench's CPU for one run, the runs that CI makes of it (corners, mismatch samples and fault reruns), their product and the total. It places the machine by one lone run of the quiet bench as it landed on 3cfb714, which took 5.5 CPU-minutes on the slower machine and about 3.2 on the faster. The table must be made again with every change to a bench or its counts. The table made on commit f721cc4 comes to 40.8 CPU-minutes on a machine whose reference run took 2.51, which is about 89 on the slower machine against lna60's share of 110. The benches alone take 38.7 there, 1.1 over the aim of 37.6. The same machine's reference run read 2.51 to 2.80 CPU-minutes over five runs of the table, some beside other jobs, which moves the aim by up to 11%. The self-test's 120 sessions are the largest part (14.2), then the sparams and noise runs over mismatch (5.0 and 4.7), the model bench at tt (4.5) and the quiet bench (4.1).
+`make ci-cost` runs each bench once at tt, alone, and writes the cost table `doc/ci_cost.md`: each bench's CPU for one run, the runs that CI makes of it (corners, mismatch samples and fault reruns), their product and the total. It places the machine by one lone run of the quiet bench as it landed on 3cfb714, which took 5.5 CPU-minutes on the slower machine and about 3.2 on the faster. The table must be made again with every change to a bench or its counts. The table made on commit 97fc301 comes to 60.4 CPU-minutes on a machine whose reference run took 4.50, which is about 74 on the slower machine against lna60's share of 110. The benches alone take 57.3 there, under the aim of 67.5. The same machine's reference run read 2.51 to 2.80 CPU-minutes earlier the same day, so it ran about 1.7 times slower while this table and the CI run on 97fc301 (83.5 CPU-minutes) were made, and only figures placed by the reference compare across the two. The self-test's 120 sessions are the largest part (18.4), then the sparams and noise runs over mismatch (8.9 and 7.1) and the model bench at tt (8.5). Placed by the reference, this table reads less than the one on f721cc4 (74 against 89 on the slower machine), although the split devices make no run on the extracted core cheaper. The machine's speed moved during the day, and a placement by one reference run carries that uncertainty, so the margin to the share (110) is the figure to watch, not the change.
 
-Each bench keeps the default time-out of 30 minutes, which is at least 4 times its run in the table (6 times for the longest, the model bench at tt), because a run under CI's full load takes about 1.5 times as long and the machines differ by 1.7 times. `.ci/run` prints its wall and CPU time at its end. The note on CI past the quiet bench's time-out says what was cut to get here, and no row, corner or sample count was.
+Each bench keeps the default time-out of 30 minutes, which is at least 4 times its run on the slower machine, except the model bench, whose transistors' two tones at tt take about 10 minutes there and which has 45, because a run under CI's full load takes about 1.5 times as long and the machines differ by 1.7 times. `.ci/run` prints its wall and CPU time at its end. The note on CI past the quiet bench's time-out says what was cut to get here, and no row, corner or sample count was.
