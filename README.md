@@ -142,7 +142,7 @@ Further figures printed by the benches on the extracted core, in the same sign-o
 | Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.54 | 1.13 | 1.44 | 1.51 | model |
 | Input node capacitance, match removed (fF) | 105.1 | 113.7 | 115.7 | 92.5 | loop |
 
-Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB and NF there rose from 4.62 to 5.08 dB. The damping of the main stage's loop costs about 0.55 dB of that (estimated on the schematic), and the rest comes with the RF MIM models, the larger drawn summing node and the retuned matches.
+Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB, with the RF MIM models, the larger drawn summing node and a heavily damped main loop. The split devices and the re-centred network of 97fc301 bring it back to 11.96 dB, with 10.96 dB across the band, and NF at tt moved from 3.74 to 3.77 dB.
 
 ### Stage currents and their budget
 
