@@ -32,7 +32,7 @@ xlo o vdd coil l=161.9p rdc={0.3*metal}     ; first output resonator, with Q3's 
 * 216 ohm under Q3's reference, which sets Q3's five emitters at 1.55 times the reference's
 * density. Eight small RF MIMs ground the bottom of Ls above a few GHz, each self-resonating
 * near 175 GHz.
-xls s sdeg coil l=200p rdc={0.25*metal}     ; resonates Q3's emitter node with Ly, above the band, so S21 holds at 64 GHz
+xls s sdeg coil l=200p rdc={0.25*metal}     ; resonates Q3's emitter node with Ly, a little above the band
 xrdeg sdeg vss vss rppd w=13u l=0.5u     ; 15.4 ohm
 xcdeg1 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xcdeg2 sdeg vss vss cap_rfcmim w=9.2u l=9.2u wfeed=8u

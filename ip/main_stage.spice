@@ -3,7 +3,7 @@
 
 * RF device, 2.75 mA at 0.28 mA an emitter, low NFmin
 * Ten one-emitter instances rather than one Nx 10, because the kit draws each instance's area
-* with a 10% sigma whatever its Nx, and Q1's current sets the input match.
+* with a 10% sigma whatever its Nx, and Q1's size and current set the input match.
 xq1a x in vss vss npn13G2 Nx=1     ; ten draws average to 3.2% sigma
 xq1b x in vss vss npn13G2 Nx=1
 xq1c x in vss vss npn13G2 Nx=1

@@ -158,7 +158,7 @@ The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 b
 
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. With this design S22 misses at ff_cold_wcs, at nominal and in every sample, and the band's least S21 at ss_hot_bcs misses in 3 of 30 samples. S11 and S21 at 60 GHz hold in every sample at every crossing.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, CI's CPU cost over its budget, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
 
 ## Layout
 
