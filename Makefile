@@ -31,12 +31,17 @@ schematic: $(BUILD)/schematic/lna60_core.spice
 $(BUILD)/schematic/lna60_core.spice: benches/wired_schematic.py ip/wire_loads.spice $(wildcard ip/*.spice)
 	python3 benches/wired_schematic.py $@
 
-# drawn core, from the kit's PCells
-layout: $(BUILD)/gds/lna60_core.gds
+# drawn core, from the kit's PCells, and its LEF abstract beside it
+layout: $(BUILD)/gds/lna60_core.gds $(BUILD)/gds/lna60_core.lef
 
 $(BUILD)/gds/lna60_core.gds: layout/lna60_core.py
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/lna60_core.py
+
+$(BUILD)/gds/lna60_core.lef: $(BUILD)/gds/lna60_core.gds layout/lna60_core_lef.py
+	rm -f $@
+	klayout -zz -rd gds=$< -rd lef=$@ -r layout/lna60_core_lef.py
+	test -s $@
 
 # picture of the drawn core for the docs, committed
 layout-plot: layout
