@@ -1,6 +1,6 @@
 #!/bin/bash
-# Verilog-A model of lna60 fitted to the extracted core at one corner, then simulated alone
-# Usage: model.sh [full|gain]. gain fits and runs the model's S-parameters alone.
+# lna60 model from stage benches at one corner, against the extracted transistors
+# Usage: model.sh [full|gain]. gain runs the stage sweeps and both S-parameter runs alone.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -13,8 +13,8 @@ case $mode in
   *) echo "model.sh: unknown mode '$mode'" >&2; exit 1 ;;
 esac
 
-# The transistors' two tones take nearly all of a run, so they run at tt alone. The model
-# then has no cubic term at the other corners and gives no IIP3 there.
+# The transistors' two tones take nearly all of a run, so they run at tt alone. The model's
+# own two tones are short and run at every corner.
 twotone=no
 if [ "$mode" = full ] && [ "$SIGNOFF_CORNER" = tt ]; then
   twotone=yes
@@ -31,8 +31,8 @@ fail() {
 }
 
 # nothing left from an earlier run
-rm -f model_*.sp model_*.log circuit.s2p circuit_noise.dat circuit_twotone_*.dat model.s2p model_noise.dat \
-  model_twotone_*.dat twotone.dat twotone_m*.dat lna60_model.params lna60_model.osdi openvaf.log
+rm -f model_*.sp model_*.log openvaf.log circuit.s2p model.s2p circuit_noise.dat circuit_twotone_*.dat model_noise.dat \
+  model_twotone_*.dat stages_*.dat twotone_m*.dat stage_bias.param model_nets.param stage_models.param hbt_stage.osdi
 
 # one thread, on top of signoff's own start-up file (models and OSDI)
 {
@@ -42,13 +42,36 @@ rm -f model_*.sp model_*.log circuit.s2p circuit_noise.dat circuit_twotone_*.dat
   echo "set num_threads=1"
 } > .spiceinit
 
+# a deck's .include line replaced, failing if the deck no longer has it
+include_line() {
+  local source=$1 file=$2 replacement=$3
+  grep -q -x -F ".include $file" "$source" || fail "$source does not include $file"
+  awk -v old=".include $file" -v new="$replacement" '$0 == old { print new; next } { print }'
+}
+
 # transistor deck: the corner's models and the extracted core in place of the schematic
 circuit_deck() {
   local source=$root/benches/$1.sp
-  grep -q '^\.include ip/lna60_core\.spice$' "$source" || fail "$source does not include ip/lna60_core.spice"
-  grep -q '^\.include ip/lna60_network\.spice$' "$source" || fail "$source does not include ip/lna60_network.spice"
-  sed -e "s|^\.include ip/lna60_core\.spice$|.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST|" \
-      -e "s|^\.include ip/lna60_network\.spice$|.include $root/ip/lna60_network.spice|" "$source"
+  include_line "$source" ip/lna60_core.spice ".include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST" < "$source" > "$1.tmp"
+  include_line "$1.tmp" ip/lna60_network.spice ".include $root/ip/lna60_network.spice" < "$1.tmp"
+  rm -f "$1.tmp"
+}
+
+# model deck: the corner's models for the kit's passives, the network and the model netlist
+model_deck() {
+  local source=$root/benches/$1.sp
+  include_line "$source" ip/lna60_network.spice ".include $SIGNOFF_HEADER
+.include $root/ip/lna60_network.spice" < "$source" > "$1.tmp"
+  include_line "$1.tmp" model/lna60_model.spice ".include $root/model/lna60_model.spice" < "$1.tmp"
+  rm -f "$1.tmp"
+}
+
+# stage deck: the corner's models ahead of the stages
+stage_deck() {
+  echo "* $1 at $SIGNOFF_CORNER"
+  cat "$SIGNOFF_HEADER"
+  tail -n +2 "$root/benches/$1.sp"
 }
 
 # a line of a deck replaced, failing if the deck no longer has it
@@ -68,11 +91,12 @@ level_deck() {
       -e "s|^wrdata twotone\.dat |wrdata twotone_m${level#-}.dat |" "$name.sp" > "${name}_m${level#-}.sp"
 }
 
-# run one deck and check its log and result
+# run one deck and check its log and results
 simulate() {
-  local deck=$1 result=$2
+  local deck=$1
+  shift
   local log=${deck%.sp}.log
-  rm -f "$result"
+  rm -f "$@"
   if ! ngspice -b "$deck" > "$log" 2>&1; then
     tail -n 20 "$log" >&2
     fail "ngspice failed on $deck"
@@ -81,21 +105,72 @@ simulate() {
     grep -i -E '^\s*error|no such vector|not available or has zero length|timestep too small' "$log" >&2
     fail "ngspice reported an error on $deck"
   fi
-  [ -s "$result" ] || fail "ngspice wrote no $result from $deck"
+  local result
+  for result in "$@"; do
+    [ -s "$result" ] || fail "ngspice wrote no $result from $deck"
+  done
 }
 
-# transistors: S-parameters, noise and two tones
-# The sign-off decks serve as they are, the S-parameters on a finer grid around 60 GHz.
+# one thread for the fit's linear algebra too
+fit() {
+  (cd "$root" && OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python3 -m rfmeasure.model_fit "$@") || fail "model_fit $1 failed"
+}
+
+# transistors: operating point and S-parameters
+circuit_deck model_bias > model_bias.sp
+simulate model_bias.sp
 circuit_deck sparams > model_sparams.sp
 replace_line model_sparams.sp "sp lin 399 1g 200g" "sp lin 81 50g 70g"
 replace_line model_sparams.sp "wrs2p lna60.s2p" "wrs2p circuit.s2p"
 simulate model_sparams.sp circuit.s2p
+
+# each stage alone at the amplifier's bias
+fit bias "$SIGNOFF_NETLIST"
+[ -s stage_bias.param ] && [ -s model_nets.param ] || fail "the bias step wrote no stage_bias.param or model_nets.param"
+stage_deck model_stages > model_stages.sp
+simulate model_stages.sp stages_sp.dat
+stage_tones=()
 if [ "$mode" = full ]; then
-  circuit_deck noise > model_noise.sp
-  replace_line model_noise.sp "wrdata noise.dat inoise_spectrum onoise_spectrum" "wrdata circuit_noise.dat inoise_spectrum onoise_spectrum"
-  simulate model_noise.sp circuit_noise.dat
+  stage_deck model_stages_twotone > model_stages_twotone.sp
+  simulate model_stages_twotone.sp stages_twotone_low.dat stages_twotone_high.dat
+  stage_tones=(stages_twotone_low.dat stages_twotone_high.dat)
+fi
+fit fit --corner "$SIGNOFF_CORNER" "${stage_tones[@]}"
+[ -s stage_models.param ] || fail "the fit wrote no stage_models.param"
+
+if ! openvaf "$root/model/hbt_stage.va" -o hbt_stage.osdi > openvaf.log 2>&1; then
+  cat openvaf.log >&2
+  fail "openvaf failed on model/hbt_stage.va"
+fi
+[ -s hbt_stage.osdi ] || fail "openvaf wrote no hbt_stage.osdi"
+
+# the model alone
+model_deck model_va_sparams > model_va_sparams.sp
+simulate model_va_sparams.sp model.s2p
+
+if [ "$mode" = gain ]; then
+  fit report --no-noise
+  exit 0
 fi
 
+# noise of both
+circuit_deck noise > model_noise.sp
+replace_line model_noise.sp "wrdata noise.dat inoise_spectrum onoise_spectrum" "wrdata circuit_noise.dat inoise_spectrum onoise_spectrum"
+simulate model_noise.sp circuit_noise.dat
+model_deck model_va_noise > model_va_noise.sp
+simulate model_va_noise.sp model_noise.dat
+
+# the model's two tones
+model_deck model_va_twotone > model_va_twotone.sp
+model_tones=()
+for level in $levels; do
+  level_deck model_va_twotone "$level"
+  simulate "model_va_twotone_m${level#-}.sp" "twotone_m${level#-}.dat"
+  mv "twotone_m${level#-}.dat" "model_twotone_m${level#-}.dat"
+  model_tones+=("model_twotone_m${level#-}.dat")
+done
+
+# the transistors' two tones, at tt
 circuit_tones=()
 if [ "$twotone" = yes ]; then
   circuit_deck model_twotone > model_twotone.sp
@@ -131,34 +206,4 @@ if [ "$twotone" = yes ]; then
   fi
 fi
 
-# fit and compile
-noise_flag=()
-[ "$mode" = gain ] && noise_flag=(--no-noise)
-(cd "$root" && python3 -m rfmeasure.model_fit fit --corner "$SIGNOFF_CORNER" "${noise_flag[@]}" "${circuit_tones[@]}") || fail "the fit failed"
-[ -s lna60_model.params ] || fail "the fit wrote no lna60_model.params"
-if ! openvaf "$root/model/lna60_model.va" -o lna60_model.osdi > openvaf.log 2>&1; then
-  cat openvaf.log >&2
-  fail "openvaf failed on model/lna60_model.va"
-fi
-[ -s lna60_model.osdi ] || fail "openvaf wrote no lna60_model.osdi"
-
-# the model alone
-cp "$root/benches/model_va_sparams.sp" .
-simulate model_va_sparams.sp model.s2p
-if [ "$mode" = full ]; then
-  cp "$root/benches/model_va_noise.sp" .
-  simulate model_va_noise.sp model_noise.dat
-fi
-
-model_tones=()
-if [ "$twotone" = yes ]; then
-  cp "$root/benches/model_va_twotone.sp" .
-  for level in $levels; do
-    level_deck model_va_twotone "$level"
-    simulate "model_va_twotone_m${level#-}.sp" "twotone_m${level#-}.dat"
-    mv "twotone_m${level#-}.dat" "model_twotone_m${level#-}.dat"
-    model_tones+=("model_twotone_m${level#-}.dat")
-  done
-fi
-
-(cd "$root" && python3 -m rfmeasure.model_fit report "${noise_flag[@]}" "${model_tones[@]}") || fail "the model's figures could not be read"
+fit report --model-tones "${model_tones[@]}" --circuit-tones "${circuit_tones[@]}"

@@ -1,5 +1,8 @@
-* model_va_twotone: the fitted lna60 model in a two-tone transient at 59.5 and 60.5 GHz
-.include lna60_model.params
+* model_va_twotone: the lna60 model in a two-tone transient at 59.5 and 60.5 GHz
+.include ip/lna60_network.spice
+.include model/lna60_model.spice
+.include stage_models.param
+.include model_nets.param
 
 * ptone is the available power of each tone in dBm, etone its peak EMF
 .param ptone=-45 etone={sqrt(8*50*1m*pow(10, ptone/10))}
@@ -10,7 +13,7 @@ vhigh mid 0 dc 0 sin(0 {etone} 60.5g)
 rsource emf rfin 50
 rload rfout 0 50
 
-nlna rfin rfout 0 lna60_fitted
+xlna rfin rfout lna60_model
 .save v(emf) v(rfout)
 
 * the transistors' run's integration, steps and tolerances
@@ -18,7 +21,7 @@ nlna rfin rfout 0 lna60_fitted
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
-pre_osdi lna60_model.osdi
+pre_osdi hbt_stage.osdi
 run
 wrdata twotone.dat v(emf) v(rfout)
 .endc

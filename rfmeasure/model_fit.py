@@ -1,53 +1,173 @@
-"""Fit of the lna60 Verilog-A model to the transistor runs, and the model's own figures."""
+"""Fit of the hbt_stage modules to the stage benches, and the lna60 model's figures against the transistors."""
 
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import MeasurementError
-from .noise import BOLTZMANN, REFERENCE_TEMPERATURE, noise_figure_db
-from .report import main_guard, run_folder
+from .noise import noise_figure_db
+from .report import main_guard, print_figures, run_folder
 from .tone import phasor
 from .touchstone import read_two_port
-from .twoport import interpolate, s21_db
+from .twoport import s21_db
 from .wrdata import read_columns, vectors
 
 CENTRE = 60e9
-BAND = (57e9, 63e9)
+BAND = (57e9, 64e9)
 PORT_RESISTANCE = 50.0
 
-# Two tones 1 GHz apart. A 2 ns window holds whole periods of both tones and of
-# both IM3 products, so the four are orthogonal over it.
+STAGES = ("q1", "q2", "q3")
+
+# operating point of the amplifier, printed by benches/model_bias.sp
+BIAS_NAMES = ("ic_q1", "ic_q2", "ic_q3", "v_ref1", "v_ref2", "v_ref3", "v_x", "v_y", "v_o", "v_s")
+
+# DC currents of the stage benches, printed by benches/model_stages.sp
+STAGE_CURRENTS = tuple(f"{name}_{index}" for index in (1, 2, 3) for name in ("ic", "ib", "ileg"))
+
+# A stage bench must carry the amplifier's collector current within this fraction.
+CURRENT_TOLERANCE = 0.01
+
+# Nets of the extracted core whose capacitance enters the model, with the model's name for each
+WIRED_NETS = {
+    "in": "c_in", "fb": "c_fb", "x": "c_x", "y": "c_y", "xs": "c_xs", "s": "c_s", "o": "c_o",
+    "xaux_base": "c_base2", "xsum_base": "c_base3",
+}
+
+LINEAR = ("rb", "gpi", "cpi", "cbci", "cbcx", "gm", "tau", "go", "ccs")
+UNITS = {
+    "rb": "Ohm", "gpi": "S", "cpi": "F", "cbci": "F", "cbcx": "F", "gm": "S", "tau": "s",
+    "g3": "A/V^3", "go": "S", "ccs": "F", "ic": "A", "ib": "A",
+}
+
+# Stage two tones 4 GHz apart. A 0.5 ns window holds whole periods of both tones and of
+# both IM3 products (54 and 66 GHz).
+STAGE_TONES = (58e9, 62e9)
+STAGE_WINDOW = 0.5e-9
+
+# Amplifier two tones 1 GHz apart, over a 2 ns window for the same reason
 TONES = (59.5e9, 60.5e9)
 WINDOW = 2e-9
 
-# Where a port's susceptance grows more slowly than that of its capacitor alone,
-# the fit wants no coil there. The coil is then held at 100 nH (27 uS at 60 GHz).
-LARGEST_COIL = 100e-9
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
 
-PARAMETERS = {
-    "gin": "S", "cin": "F", "lin": "H",
-    "gout": "S", "cout": "F", "lout": "H",
-    "gm": "S", "cm": "F", "g3": "A/V^3",
-    "gr": "S", "cr": "F",
-    "nin": "A^2/Hz", "nout": "A^2/Hz",
-}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-# Two-port admittances
+def spice_number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MeasurementError(f"'{text}' is not a number")
+    suffix = match.group(2).lower()
+    if not suffix:
+        return float(match.group(1))
+    for unit in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suffix.startswith(unit):
+            return float(match.group(1)) * SCALE[unit]
+    raise MeasurementError(f"'{text}' is not a number")
 
-def model_admittance(parameters, frequency):
-    """Y-matrix of the model's linear part, shape (points, 2, 2)."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+
+# Printed values
+
+def printed_values(path, names):
+    """Values that ngspice printed as 'name = value', every one of names required."""
+    found = {}
+    pattern = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasurementError(f"{path}: '{line.strip()}' holds no number") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def write_stage_bias(path, bias):
+    voltages = [name for name in BIAS_NAMES if name.startswith("v_")]
+    lines = ["* operating point of the amplifier for the stage benches, written by rfmeasure.model_fit"]
+    lines += [f".param {name}={bias[name]:.10e}" for name in voltages]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Extracted wiring
+
+def net_capacitance(path, nets=tuple(WIRED_NETS)):
+    """Capacitance to anything else at each net, summed from the capacitors of an extracted netlist.
+
+    Coupling between two RF nets is counted to ground at both, since it stays under 2.5 fF.
+    """
+    totals = {net: 0.0 for net in nets}
+    touched = set()
+    lines = Path(path).read_text().splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MeasurementError(f"{path}: no .subckt line, so this is not an extracted netlist")
+    for number, line in enumerate(lines, 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise MeasurementError(f"{path}:{number}: capacitor line '{line}' is not 'name node node value'")
+        try:
+            value = spice_number(fields[3])
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+        if not value >= 0:
+            raise MeasurementError(f"{path}:{number}: negative capacitance {value}")
+        for node in fields[1:3]:
+            if node in totals:
+                totals[node] += value
+                touched.add(node)
+    missing = [net for net in nets if net not in touched]
+    if missing:
+        raise MeasurementError(f"{path}: no capacitance at {', '.join(missing)}")
+    return totals
+
+
+def write_net_capacitance(path, totals):
+    lines = ["* extracted wiring capacitance of each RF net, written by rfmeasure.model_fit"]
+    lines += [f".param {WIRED_NETS[net]}={value:.6e}" for net, value in totals.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Stage admittance
+
+def stage_admittance(parameters, frequency):
+    """Two-port Y of the module from base to collector, emitter and substrate grounded.
+
+    The nodes are b, c, bi and the emitter. bi is removed by its Schur complement.
+    """
     p = parameters
+    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gm = p["gm"] / (1 + omega * p["tau"])
+    inner = 1 / p["rb"] + p["gpi"] + omega * (p["cpi"] + p["cbci"])
     y = np.empty((len(omega), 2, 2), dtype=complex)
-    y[:, 0, 0] = p["gin"] + 1j * (omega * p["cin"] - 1 / (omega * p["lin"]))
-    y[:, 0, 1] = p["gr"] + 1j * omega * p["cr"]
-    y[:, 1, 0] = p["gm"] + 1j * omega * p["cm"]
-    y[:, 1, 1] = p["gout"] + 1j * (omega * p["cout"] - 1 / (omega * p["lout"]))
+    # b and c as seen with bi still in the matrix
+    y_bb = 1 / p["rb"] + omega * p["cbcx"]
+    y_bc = -omega * p["cbcx"]
+    y_cc = p["go"] + omega * (p["cbci"] + p["cbcx"] + p["ccs"])
+    y_b_bi = -1 / p["rb"]
+    y_c_bi = gm - omega * p["cbci"]
+    y_bi_c = -omega * p["cbci"]
+    y[:, 0, 0] = y_bb - y_b_bi * y_b_bi / inner
+    y[:, 0, 1] = y_bc - y_b_bi * y_bi_c / inner
+    y[:, 1, 0] = y_bc - y_c_bi * y_b_bi / inner
+    y[:, 1, 1] = y_cc - y_c_bi * y_bi_c / inner
     return y
+
+
+def s_to_admittance(s, reference=PORT_RESISTANCE):
+    unit = np.eye(2)
+    return (unit - s) @ np.linalg.inv(unit + s) / reference
 
 
 def admittance_to_s(y, reference=PORT_RESISTANCE):
@@ -56,104 +176,156 @@ def admittance_to_s(y, reference=PORT_RESISTANCE):
     return (unit - normalised) @ np.linalg.inv(unit + normalised)
 
 
-def s_to_admittance(s, reference=PORT_RESISTANCE):
-    unit = np.eye(2)
-    return (unit - s) @ np.linalg.inv(unit + s) / reference
+def initial_parameters(frequency, y):
+    """A start for the fit from the lowest and highest points."""
+    omega = 2 * np.pi * frequency
+    low, high = 0, len(frequency) - 1
+    cbc = max(-y[low, 0, 1].imag / omega[low], 1e-16)
+    input_capacitance = max(y[low, 0, 0].imag / omega[low] - cbc, 1e-16)
+    gpi = max(y[low, 0, 0].real, 1e-7)
+    gm = max(abs(y[low, 1, 0]), 1e-5)
+    rb = max(1 / max(y[high, 0, 0].real, 1e-6) / 4, 0.5)
+    return {
+        "rb": rb, "gpi": gpi, "cpi": input_capacitance, "cbci": 0.6 * cbc, "cbcx": 0.4 * cbc,
+        "gm": gm, "tau": 0.2e-12, "go": max(y[low, 1, 1].real, 1e-7),
+        "ccs": max(y[low, 1, 1].imag / omega[low] - cbc, 1e-16),
+    }
 
 
-def terminated_impedance(y, source=PORT_RESISTANCE, load=PORT_RESISTANCE):
-    """Node impedance matrix of the two-port between its source and load resistors."""
-    return np.linalg.inv(y + np.diag([1 / source, 1 / load]))
+def fit_stage(frequency, y):
+    """Linear parameters of one stage from its Y-parameters, by least squares.
 
-
-# Linear fit
-
-def port_fit(frequency, admittance):
-    """Parallel G, C and L of one port: exact at the centre, slope from the band.
-
-    The susceptance wC - 1/(wL) is held to its centre value, which leaves one
-    free term. That term is fitted to the band by least squares and clipped so
-    that C and 1/L stay positive.
+    Each point of each element is weighted by its own size plus a tenth of the element's
+    RMS over the sweep, so that the small y12 counts as much as y21 and no element is
+    fitted to its rounding near a zero.
     """
-    omega0 = 2 * np.pi * CENTRE
-    centre = interpolate(frequency, admittance, CENTRE)
-    conductance, susceptance = centre.real, centre.imag
-    if conductance < 0:
-        raise MeasurementError(f"port conductance of {conductance:.4g} S at 60 GHz, which the model's port cannot take")
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2 * len(LINEAR):
+        raise MeasurementError(f"{len(frequency)} points are too few to fit {len(LINEAR)} parameters")
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError("the stage's Y-parameters hold a value that is not finite")
+    floor = 0.1 * np.sqrt(np.mean(np.abs(y) ** 2, axis=0))
+    weight = 1 / (np.abs(y) + floor)
+    start = initial_parameters(frequency, y)
 
-    band = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    if np.count_nonzero(band) < 3:
-        raise MeasurementError(f"fewer than 3 points from {BAND[0]:g} to {BAND[1]:g} Hz")
-    omega = 2 * np.pi * frequency[band]
-    shape = omega / omega0**2 - 1 / omega
-    rest = admittance[band].imag - omega * susceptance / omega0
-    inverse_coil = np.sum(shape * rest) / np.sum(shape**2)
-    inverse_coil = max(inverse_coil, 1 / LARGEST_COIL, -susceptance * omega0)
-    # held at 0 where the clip leaves only a rounding residue, since the model refuses C < 0
-    capacitance = max((susceptance + inverse_coil / omega0) / omega0, 0.0)
-    return conductance, capacitance, 1 / inverse_coil
+    def residual(logarithms):
+        parameters = dict(zip(LINEAR, np.exp(logarithms)))
+        error = (stage_admittance(parameters, frequency) - y) * weight
+        return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
-
-def transfer_fit(frequency, admittance):
-    """Conductance and transcapacitance of a transadmittance, exact at the centre."""
-    centre = interpolate(frequency, admittance, CENTRE)
-    return centre.real, centre.imag / (2 * np.pi * CENTRE)
-
-
-def fit_linear(frequency, s):
-    y = s_to_admittance(s)
-    parameters = {}
-    parameters["gin"], parameters["cin"], parameters["lin"] = port_fit(frequency, y[:, 0, 0])
-    parameters["gout"], parameters["cout"], parameters["lout"] = port_fit(frequency, y[:, 1, 1])
-    parameters["gm"], parameters["cm"] = transfer_fit(frequency, y[:, 1, 0])
-    parameters["gr"], parameters["cr"] = transfer_fit(frequency, y[:, 0, 1])
+    solution = least_squares(residual, np.log([start[name] for name in LINEAR]), method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    if not solution.success:
+        raise MeasurementError(f"the stage fit did not converge: {solution.message}")
+    parameters = dict(zip(LINEAR, np.exp(solution.x)))
+    error = np.abs(stage_admittance(parameters, frequency) - y) * weight
+    parameters["fit_error"] = float(np.max(error))
     return parameters
 
 
-# Noise fit
+def read_stage_sweep(path):
+    """Frequencies and Y-matrices of the three stages from the 6-port run.
 
-def noise_ratio(parameters, frequency):
-    """Output noise of a unit output current over that of a unit input current."""
-    z = terminated_impedance(model_admittance(parameters, frequency))
-    return np.abs(z[:, 1, 1]) ** 2 / np.abs(z[:, 1, 0]) ** 2
-
-
-def noise_factor(parameters, frequency, input_density, output_density):
-    """Noise factor of the model from a 50 ohm source at 290 K."""
-    scale = PORT_RESISTANCE / (4 * BOLTZMANN * REFERENCE_TEMPERATURE)
-    return 1 + scale * (input_density + output_density * noise_ratio(parameters, frequency))
-
-
-def fit_noise(parameters, frequency, factor):
-    """Densities of the two port noise currents from the circuit's noise factor.
-
-    One NF says nothing of how the noise splits between the ports. Input noise
-    adds the same share at every frequency, while output noise grows where the
-    gain falls, so the split is fitted to the shape of NF over the band with NF
-    at 60 GHz held exact. The circuit's output noise gives nothing more, since
-    ngspice refers it to the input with the same gain.
+    wrdata writes each complex S-parameter as its frequency, real part and imaginary
+    part, in the order S11, S12, S21, S22 of Q1, then of Q2 and Q3.
     """
-    scale = PORT_RESISTANCE / (4 * BOLTZMANN * REFERENCE_TEMPERATURE)
-    excess = np.asarray(factor, dtype=float) - 1
-    nearest = int(np.argmin(np.abs(frequency - CENTRE)))
-    if abs(frequency[nearest] - CENTRE) > 1e-6 * CENTRE:
-        raise MeasurementError("the noise run has no point at 60 GHz")
-    if excess[nearest] <= 0:
-        raise MeasurementError("noise figure at 60 GHz is not above 0 dB")
-
-    band = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    if np.count_nonzero(band) < 3:
-        raise MeasurementError(f"fewer than 3 noise points from {BAND[0]:g} to {BAND[1]:g} Hz")
-    ratio = noise_ratio(parameters, frequency)
-    shape = scale * (ratio[band] - ratio[nearest])
-    rest = excess[band] - excess[nearest]
-    output_density = np.sum(shape * rest) / np.sum(shape**2) if np.any(shape) else 0.0
-    output_density = min(max(output_density, 0.0), excess[nearest] / (scale * ratio[nearest]))
-    input_density = max(excess[nearest] / scale - output_density * ratio[nearest], 0.0)
-    return input_density, output_density
+    table = read_columns(path)
+    if table.shape[1] != 36:
+        raise MeasurementError(f"{path}: {table.shape[1]} columns, not the 12 complex S-parameters of three stages")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequencies do not rise")
+    sweeps = {}
+    for index, stage in enumerate(STAGES):
+        s = np.empty((len(frequency), 2, 2), dtype=complex)
+        for position, (row, column) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+            first = 3 * (4 * index + position)
+            if not np.allclose(table[:, first], frequency, rtol=1e-9, atol=0):
+                raise MeasurementError(f"{path}: column {first + 1} is not the frequency")
+            s[:, row, column] = table[:, first + 1] + 1j * table[:, first + 2]
+        sweeps[stage] = (frequency, s)
+    return sweeps
 
 
-# Two-tone runs
+# Cubic term
+
+def base_drive(parameters, frequency):
+    """The lagged control voltage per volt at the base, collector and emitter held."""
+    p = parameters
+    omega = 2j * np.pi * frequency
+    inner = 1 + p["rb"] * (p["gpi"] + omega * (p["cpi"] + p["cbci"]))
+    return 1 / inner / (1 + omega * p["tau"])
+
+
+def stage_tone_phasors(path, count):
+    """Base voltage and collector current phasors of every stage in a two-tone record.
+
+    The record holds time with v(base) and the collector current of each stage in turn.
+    """
+    time, columns = vectors(read_columns(path), 2 * count)
+    stop = time[-1]
+    start = stop - STAGE_WINDOW
+    if start <= time[0]:
+        raise MeasurementError(f"{path}: the record is shorter than the {STAGE_WINDOW:g} s window")
+    low, high = STAGE_TONES
+    frequencies = {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low}
+    found = []
+    for index in range(count):
+        base, collector = columns[2 * index], columns[2 * index + 1]
+        drive = {name: phasor(time, base, frequencies[name], start, stop) for name in ("low", "high")}
+        if min(abs(drive["low"]), abs(drive["high"])) <= 0:
+            raise MeasurementError(f"{path}: no tones at stage {index + 1}'s base")
+        current = {name: phasor(time, collector, frequencies[name], start, stop) for name in frequencies}
+        found.append((frequencies, drive, current))
+    return found
+
+
+def fit_cubic(parameters, records):
+    """g3 of one stage from its two-tone runs, given its linear parameters.
+
+    A unit g3 gives an IM3 phasor in the held collector that the base's tones fix. The
+    magnitude of g3 matches the IM3 power of both products over all runs, and its sign is
+    that of the real part of the best complex fit, since a memoryless cubic has no phase.
+    """
+    measured, unit = [], []
+    for frequencies, drive, current in records:
+        control = {name: base_drive(parameters, frequencies[name]) * drive[name] for name in ("low", "high")}
+        unit.append(-0.75 * control["low"] ** 2 * np.conj(control["high"]))
+        unit.append(-0.75 * control["high"] ** 2 * np.conj(control["low"]))
+        measured += [current["im3_low"], current["im3_high"]]
+    measured, unit = np.array(measured), np.array(unit)
+    magnitude = np.sqrt(np.sum(np.abs(measured) ** 2) / np.sum(np.abs(unit) ** 2))
+    sign = 1.0 if np.real(np.sum(np.conj(unit) * measured)) >= 0 else -1.0
+    return sign * magnitude
+
+
+def stage_im3_slope(records):
+    """Growth of a stage's IM3 in dB per dB of base drive between its lowest and highest run."""
+    levels = []
+    for _frequencies, drive, current in records:
+        tone = np.mean([abs(drive["low"]) ** 2, abs(drive["high"]) ** 2])
+        im3 = np.mean([abs(current["im3_low"]) ** 2, abs(current["im3_high"]) ** 2])
+        levels.append((10 * np.log10(tone), 10 * np.log10(im3)))
+    levels.sort()
+    if len(levels) < 2 or levels[-1][0] - levels[0][0] < 1:
+        raise MeasurementError("the slope of IM3 needs two runs at least 1 dB apart")
+    slope = (levels[-1][1] - levels[0][1]) / (levels[-1][0] - levels[0][0])
+    if not 2.5 <= slope <= 3.5:
+        raise MeasurementError(f"IM3 grows {slope:.2f} dB per dB between the stage's runs, far from 3, so it is not a cubic term at low level")
+    return slope
+
+
+# Parameter file
+
+def write_stage_models(path, stages, corner):
+    lines = [f"* hbt_stage cards fitted at {corner} by rfmeasure.model_fit"]
+    for stage in STAGES:
+        lines.append(f".model {stage}_stage hbt_stage")
+        for name, unit in UNITS.items():
+            lines.append(f"+ {name}={stages[stage][name]:.9e}     ; {unit}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Amplifier two tones
 
 def tone_phasors(path):
     """Phasors of the source EMF and the output over the last whole window of a two-tone run."""
@@ -206,104 +378,118 @@ def im3_slope(paths):
     return slope
 
 
-def fit_cubic(parameters, paths):
-    """g3 of the model that gives the circuit's IM3 power.
+# Noise
 
-    With the model's linear part known, a unit g3 gives an IM3 phasor at the
-    output that the runs' EMF fixes. The magnitude of g3 matches the IM3 power
-    of both products over all runs. Its sign is that of the real part of the
-    best complex fit, since a memoryless cubic has no phase of its own.
-    """
-    measured, unit = [], []
-    for path in paths:
-        frequencies, source, out = tone_phasors(path)
-        z = {name: terminated_impedance(model_admittance(parameters, [frequency]))[0] for name, frequency in frequencies.items()}
-        port = {name: z[name][0, 0] * source[name] / PORT_RESISTANCE for name in ("low", "high")}
-        unit.append(z["im3_low"][1, 1] * 0.75 * port["low"] ** 2 * np.conj(port["high"]))
-        unit.append(z["im3_high"][1, 1] * 0.75 * port["high"] ** 2 * np.conj(port["low"]))
-        measured += [out["im3_low"], out["im3_high"]]
-    measured, unit = np.array(measured), np.array(unit)
-    magnitude = np.sqrt(np.sum(np.abs(measured) ** 2) / np.sum(np.abs(unit) ** 2))
-    sign = 1.0 if np.real(np.sum(np.conj(unit) * measured)) >= 0 else -1.0
-    return sign * magnitude
+def nf_db_at_centre(path):
+    frequency, (input_noise, _output_noise) = vectors(read_columns(path), 2)
+    nearest = int(np.argmin(np.abs(frequency - CENTRE)))
+    if abs(frequency[nearest] - CENTRE) > 1e-6 * CENTRE:
+        raise MeasurementError(f"{path}: no point at 60 GHz")
+    return float(noise_figure_db(input_noise, PORT_RESISTANCE)[nearest])
 
 
-# Parameter file
+# Worst of a set
 
-def write_parameters(path, parameters, corner):
-    lines = [f"* lna60_model fitted at {corner} by rfmeasure.model_fit", ".model lna60_fitted lna60_model"]
-    for name, unit in PARAMETERS.items():
-        lines.append(f"+ {name}={parameters[name]:.9e}     ; {unit}")
-    Path(path).write_text("\n".join(lines) + "\n")
+def worst(values, key=abs):
+    """The value of largest key, the first of equals."""
+    if not values:
+        raise MeasurementError("no values to pick the worst of")
+    best = None
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{value} is not a finite value")
+        if best is None or key(value) > key(best):
+            best = value
+    return best
 
 
 # Commands
 
-def noise_factor_of_run(path):
-    frequency, (input_noise, _output_noise) = vectors(read_columns(path), 2)
-    return frequency, 10 ** (noise_figure_db(input_noise, PORT_RESISTANCE) / 10)
+def bias_command(folder, netlist):
+    bias = printed_values(folder / "model_bias.log", BIAS_NAMES)
+    write_stage_bias(folder / "stage_bias.param", bias)
+    totals = net_capacitance(netlist)
+    write_net_capacitance(folder / "model_nets.param", totals)
+    for net, value in totals.items():
+        print(f"model_fit: extracted wiring at {net}: {value * 1e15:.2f} fF", file=sys.stderr)
+    return {}
 
 
-def nf_db_at_centre(frequency, factor):
-    nearest = int(np.argmin(np.abs(frequency - CENTRE)))
-    if abs(frequency[nearest] - CENTRE) > 1e-6 * CENTRE:
-        raise MeasurementError("the noise run has no point at 60 GHz")
-    return float(10 * np.log10(factor[nearest]))
-
-
-def fit(folder, twotone, corner, noise=True):
-    """Parameters from the circuit's runs. Without two-tone runs g3 is 0, and without
-    the noise run both noise currents are 0, which leaves the model's S-parameters as they are."""
-    network = read_two_port(folder / "circuit.s2p")
-    parameters = fit_linear(network.f, network.s)
-    figures = {"circuit_s21_db": s21_db(network.f, network.s, CENTRE)}
-
-    parameters["nin"] = parameters["nout"] = 0.0
-    if noise:
-        frequency, factor = noise_factor_of_run(folder / "circuit_noise.dat")
-        parameters["nin"], parameters["nout"] = fit_noise(parameters, frequency, factor)
-        figures["circuit_nf_db"] = nf_db_at_centre(frequency, factor)
-
-    parameters["g3"] = 0.0
+def fit_command(folder, corner, twotone):
+    bias = printed_values(folder / "model_bias.log", BIAS_NAMES)
+    currents = printed_values(folder / "model_stages.log", STAGE_CURRENTS)
+    sweeps = read_stage_sweep(folder / "stages_sp.dat")
+    records = []
     if twotone:
-        paths = [folder / name for name in twotone]
-        figures["circuit_im3_slope"] = im3_slope(paths)
-        parameters["g3"] = fit_cubic(parameters, paths)
-        figures["circuit_iip3_dbm"] = iip3_dbm(paths)
+        per_run = [stage_tone_phasors(folder / name, len(STAGES)) for name in twotone]
+        records = [[run[index] for run in per_run] for index in range(len(STAGES))]
 
-    write_parameters(folder / "lna60_model.params", parameters, corner)
-    return figures
+    stages = {}
+    figures = {}
+    for index, stage in enumerate(STAGES, 1):
+        amplifier = bias[f"ic_{stage}"]
+        alone = currents[f"ic_{index}"]
+        if abs(alone / amplifier - 1) > CURRENT_TOLERANCE:
+            raise MeasurementError(f"{stage} carries {alone * 1e3:.4f} mA on its bench against {amplifier * 1e3:.4f} mA in the amplifier")
+        frequency, s = sweeps[stage]
+        parameters = fit_stage(frequency, s_to_admittance(s))
+        parameters["ic"] = alone
+        parameters["ib"] = currents[f"ib_{index}"]
+        parameters["g3"] = 0.0
+        if records:
+            figures[f"{stage}_im3_slope"] = stage_im3_slope(records[index - 1])
+            parameters["g3"] = fit_cubic(parameters, records[index - 1])
+            figures[f"{stage}_g3"] = parameters["g3"]
+        figures[f"{stage}_fit_error"] = parameters["fit_error"]
+        figures[f"{stage}_gm_ms"] = 1e3 * parameters["gm"]
+        figures[f"{stage}_rb_ohm"] = parameters["rb"]
+        stages[stage] = parameters
+    write_stage_models(folder / "stage_models.param", stages, corner)
+    for name, value in figures.items():
+        print(f"model_fit: {name} = {value:.6g}", file=sys.stderr)
+    return {}
 
 
-def report(folder, twotone, noise=True):
+def report_command(folder, noise, twotone):
     circuit = read_two_port(folder / "circuit.s2p")
     model = read_two_port(folder / "model.s2p")
-    gain = s21_db(model.f, model.s, CENTRE)
-    # The fit is exact at 60 GHz, so the band's edges show how far the model drifts
-    band = (circuit.f >= 57e9 - 1) & (circuit.f <= 64e9 + 1)
+    band = (circuit.f >= BAND[0] - 1) & (circuit.f <= BAND[1] + 1)
     if band.sum() < 2:
         raise MeasurementError(f"{folder / 'circuit.s2p'}: too few points from 57 to 64 GHz")
-    drift = [abs(s21_db(model.f, model.s, f) - s21_db(circuit.f, circuit.s, f)) for f in circuit.f[band]]
+    gain = s21_db(model.f, model.s, CENTRE)
+    circuit_gain = s21_db(circuit.f, circuit.s, CENTRE)
+    drift = [s21_db(model.f, model.s, f) - s21_db(circuit.f, circuit.s, f) for f in circuit.f[band]]
     figures = {
+        "circuit_s21_db": circuit_gain,
         "s21_db": gain,
-        "s21_error_db": abs(gain - s21_db(circuit.f, circuit.s, CENTRE)),
-        "s21_band_error_db": max(drift),
+        "s21_error_db": abs(gain - circuit_gain),
+        "s21_band_error_db": abs(worst(drift)),
     }
     if noise:
-        frequency, factor = noise_factor_of_run(folder / "model_noise.dat")
-        figures["nf_db"] = nf_db_at_centre(frequency, factor)
+        circuit_nf = nf_db_at_centre(folder / "circuit_noise.dat")
+        model_nf = nf_db_at_centre(folder / "model_noise.dat")
+        share = printed_values(folder / "model_va_noise.log", ("q1_share",))["q1_share"]
+        if not 0 <= share <= 1:
+            raise MeasurementError(f"Q1's share of the model's output noise reads {share}, outside 0 to 1")
+        figures.update({
+            "circuit_nf_db": circuit_nf,
+            "nf_db": model_nf,
+            "nf_error_db": abs(model_nf - circuit_nf),
+            "q1_share": share,
+        })
     if twotone:
-        figures.update(model_intercept([folder / name for name in twotone]))
+        circuit_tones, model_tones = twotone
+        if circuit_tones:
+            figures["circuit_im3_slope"] = im3_slope(circuit_tones)
+            figures["circuit_iip3_dbm"] = iip3_dbm(circuit_tones)
+        figures.update(model_intercept(model_tones))
+        if circuit_tones and "iip3_dbm" in figures:
+            figures["iip3_error_db"] = abs(figures["iip3_dbm"] - figures["circuit_iip3_dbm"])
     return figures
 
 
 def model_intercept(paths):
-    """The model's IIP3, where its own two-tone runs show a low-level cubic.
-
-    A fitted two-port can be unstable in a transient though its AC figures are
-    right, and its output then grows without bound. Such runs give no IIP3, and
-    the reason goes to stderr, so the iip3 row reads as not measured.
-    """
+    """The model's IIP3, where its own two-tone runs show a low-level cubic; otherwise none, with the reason on stderr."""
     try:
         im3_slope(paths)
     except MeasurementError as error:
@@ -315,19 +501,27 @@ def model_intercept(paths):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    fitting = commands.add_parser("fit", help="fit the model to circuit.s2p, circuit_noise.dat and the two-tone runs, and write lna60_model.params")
+    biasing = commands.add_parser("bias", help="stage_bias.param from model_bias.log, model_nets.param from the extracted netlist")
+    biasing.add_argument("netlist", help="the extracted core")
+    fitting = commands.add_parser("fit", help="stage_models.param from the stage benches")
     fitting.add_argument("--corner", default="unnamed", help="corner named in the parameter file")
-    fitting.add_argument("--no-noise", action="store_true", help="no noise run: both noise currents are 0")
-    fitting.add_argument("twotone", nargs="*", help="two-tone records of the circuit; none leaves g3 at 0")
-    reporting = commands.add_parser("report", help="figures of the model's runs, model.s2p, model_noise.dat and its two-tone runs")
-    reporting.add_argument("--no-noise", action="store_true", help="no noise run of the model")
-    reporting.add_argument("twotone", nargs="*", help="two-tone records of the model; none gives no IIP3")
+    fitting.add_argument("twotone", nargs="*", help="two-tone records of the stages; none leaves every g3 at 0")
+    reporting = commands.add_parser("report", help="figures of the model against the transistors")
+    reporting.add_argument("--no-noise", action="store_true", help="no noise runs")
+    reporting.add_argument("--circuit-tones", nargs="*", default=[], help="two-tone records of the transistors")
+    reporting.add_argument("--model-tones", nargs="*", default=[], help="two-tone records of the model")
     arguments = parser.parse_args()
 
-    if arguments.command == "fit":
-        main_guard(lambda: fit(run_folder(), arguments.twotone, arguments.corner, not arguments.no_noise))
+    folder = run_folder()
+    if arguments.command == "bias":
+        main_guard(lambda: bias_command(folder, arguments.netlist))
+    elif arguments.command == "fit":
+        main_guard(lambda: fit_command(folder, arguments.corner, arguments.twotone))
     else:
-        main_guard(lambda: report(run_folder(), arguments.twotone, not arguments.no_noise))
+        tones = None
+        if arguments.model_tones or arguments.circuit_tones:
+            tones = ([folder / name for name in arguments.circuit_tones], [folder / name for name in arguments.model_tones])
+        main_guard(lambda: report_command(folder, not arguments.no_noise, tones))
 
 
 if __name__ == "__main__":

@@ -1,219 +1,40 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
-import skrf
-from scipy.integrate import solve_ivp
 
 from conftest import ROOT, figures
 from rfmeasure import MeasurementError
 from rfmeasure.model_fit import (
-    BOLTZMANN, PORT_RESISTANCE, REFERENCE_TEMPERATURE, TONES, admittance_to_s, fit_cubic, fit_linear,
-    fit_noise, iip3_dbm, im3_slope, model_admittance, model_intercept, noise_factor, noise_factor_of_run, port_fit,
-    write_parameters,
+    LINEAR, STAGE_TONES, STAGES, WIRED_NETS, admittance_to_s, base_drive, fit_cubic, fit_stage, net_capacitance,
+    printed_values, read_stage_sweep, s_to_admittance, stage_admittance, stage_im3_slope, stage_tone_phasors, worst,
+    write_stage_models,
 )
 
 KNOWN = {
-    "gin": 15e-3, "cin": 60e-15, "lin": 100e-12,
-    "gout": 30e-3, "cout": 20e-15, "lout": 400e-12,
-    "gm": 0.1, "cm": 0.6e-12, "g3": -8.0,
-    "gr": 1e-5, "cr": -0.8e-15,
-    "nin": 1e-22, "nout": 1.5e-20,
+    "rb": 9.0, "gpi": 1.0e-4, "cpi": 45e-15, "cbci": 11e-15, "cbcx": 7e-15,
+    "gm": 0.073, "tau": 0.19e-12, "go": 1.5e-5, "ccs": 8e-15,
+    "g3": -0.8, "ic": 2.7e-3, "ib": 3.5e-6,
 }
-LINEAR = [name for name in KNOWN if name not in ("g3", "nin", "nout")]
-SWEEP = np.linspace(50e9, 70e9, 81)
-NOISE_SWEEP = np.linspace(50e9, 70e9, 21)
+SWEEP = np.logspace(9, np.log10(120e9), 42)
 
+KIT_HEADER = """\
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.temp 27
+"""
 
-def write_touchstone(path, parameters):
-    network = skrf.Network(frequency=skrf.Frequency.from_f(SWEEP, unit="hz"), s=admittance_to_s(model_admittance(parameters, SWEEP)), z0=50)
-    network.write_touchstone(str(path.with_suffix("")))
-    return path
+# the amplifier's operating point at tt, from a model_bias run on the extracted core
+TT_BIAS = """\
+.param v_ref1=8.3478594159e-01 v_ref2=8.3315548817e-01 v_ref3=8.6465053312e-01
+.param v_x=1.1983663245e+00 v_y=1.1991059360e+00 v_o=1.1994324131e+00 v_s=2.9609894094e-02
+"""
 
-
-def write_noise(path, parameters):
-    factor = noise_factor(parameters, NOISE_SWEEP, parameters["nin"], parameters["nout"])
-    input_noise = np.sqrt(factor * 4 * BOLTZMANN * REFERENCE_TEMPERATURE * PORT_RESISTANCE)
-    np.savetxt(path, np.column_stack([NOISE_SWEEP, input_noise, NOISE_SWEEP, 1e-9 * np.ones_like(NOISE_SWEEP)]))
-    return path
-
-
-def two_tone_record(path, parameters, level_dbm, step=0.2e-12, stop=2.4e-9):
-    """The model's two-tone response, integrated in the time domain from its own equations."""
-    p = parameters
-    amplitude = np.sqrt(8 * PORT_RESISTANCE * 1e-3 * 10 ** (level_dbm / 10))
-    omega_low, omega_high = 2 * np.pi * np.array(TONES)
-    (a, b), (c, d) = np.linalg.inv([[p["cin"], p["cr"]], [p["cm"], p["cout"]]])
-
-    def emf(t):
-        return amplitude * (np.sin(omega_low * t) + np.sin(omega_high * t))
-
-    def slope(t, state):
-        v_in, v_out, coil_in, coil_out = state
-        into_in = (emf(t) - v_in) / PORT_RESISTANCE - p["gin"] * v_in - coil_in - p["gr"] * v_out
-        into_out = -v_out / PORT_RESISTANCE - p["gout"] * v_out - coil_out - p["gm"] * v_in + p["g3"] * v_in**3
-        return [a * into_in + b * into_out, c * into_in + d * into_out, v_in / p["lin"], v_out / p["lout"]]
-
-    time = np.arange(0, stop + step / 2, step)
-    solution = solve_ivp(slope, (0, time[-1]), [0, 0, 0, 0], method="DOP853", t_eval=time,
-                         rtol=1e-9, atol=1e-12, first_step=1e-14, max_step=2e-12)
-    assert solution.success, solution.message
-    np.savetxt(path, np.column_stack([time, emf(time), time, solution.y[1]]))
-    return path
-
-
-@pytest.fixture(scope="module")
-def records(tmp_path_factory):
-    """Two-tone records of KNOWN at -45 and -40 dBm, and of KNOWN with g3 of the other sign."""
-    folder = tmp_path_factory.mktemp("records")
-    found = {}
-    for name, parameters in (("known", KNOWN), ("opposite", dict(KNOWN, g3=-KNOWN["g3"]))):
-        found[name] = [two_tone_record(folder / f"{name}_m{level}.dat", parameters, -level) for level in (45, 40)]
-    return found
-
-
-def test_linear_fit_recovers_a_known_two_port(tmp_path):
-    network = skrf.Network(str(write_touchstone(tmp_path / "known.s2p", KNOWN)))
-    fitted = fit_linear(network.f, network.s)
-    for name in LINEAR:
-        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-4), name
-
-
-def test_port_without_coil_is_capped():
-    parameters = dict(KNOWN, lout=1.0, cout=50e-15)
-    fitted = fit_linear(SWEEP, admittance_to_s(model_admittance(parameters, SWEEP)))
-    assert fitted["lout"] == pytest.approx(100e-9)
-    # the susceptance at 60 GHz still holds
-    omega = 2 * np.pi * 60e9
-    assert omega * fitted["cout"] - 1 / (omega * fitted["lout"]) == pytest.approx(omega * 50e-15, rel=1e-6)
-
-
-def test_port_whose_band_wants_negative_capacitance_gets_none():
-    """A port that needs C < 0 is clipped to C = 0, never to a rounding residue under it."""
-    omega = 2 * np.pi * SWEEP
-    # 120, 123 and 134 pH left -9.2e-30 F before the clip held C at 0
-    for inductance in (120e-12, 123e-12, 134e-12, 200e-12):
-        admittance = 20e-3 + 1j * (omega * -20e-15 - 1 / (omega * inductance))
-        conductance, capacitance, coil = port_fit(SWEEP, admittance)
-        assert 0.0 <= capacitance < 1e-24
-        # the susceptance at 60 GHz still holds
-        omega0 = 2 * np.pi * 60e9
-        assert -1 / (omega0 * coil) == pytest.approx(omega0 * -20e-15 - 1 / (omega0 * inductance), rel=1e-9)
-
-
-def test_noise_fit_recovers_both_currents(tmp_path):
-    frequency, factor = noise_factor_of_run(write_noise(tmp_path / "noise.dat", KNOWN))
-    input_density, output_density = fit_noise(KNOWN, frequency, factor)
-    assert input_density == pytest.approx(KNOWN["nin"], rel=1e-3)
-    assert output_density == pytest.approx(KNOWN["nout"], rel=1e-3)
-
-
-def test_cubic_fit_recovers_g3_from_time_domain_runs(records):
-    paths = records["known"]
-    assert fit_cubic(KNOWN, paths) == pytest.approx(KNOWN["g3"], rel=1e-2)
-    assert im3_slope(paths) == pytest.approx(3, abs=0.02)
-
-    # the sign of g3 turns IM3's phase round and leaves its power
-    opposite = records["opposite"]
-    assert fit_cubic(KNOWN, opposite) == pytest.approx(-KNOWN["g3"], rel=1e-2)
-    assert iip3_dbm(opposite) == pytest.approx(iip3_dbm(paths), abs=0.05)
-
-
-def fit_command(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "rfmeasure.model_fit", *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-@pytest.fixture
-def results(tmp_path, records):
-    """A run folder with the transistor results the fit reads, here from the model's own equations."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    write_touchstone(folder / "circuit.s2p", KNOWN)
-    write_noise(folder / "circuit_noise.dat", KNOWN)
-    for level, path in zip((45, 40), records["known"]):
-        shutil.copy(path, folder / f"circuit_twotone_m{level}.dat")
-    return folder
-
-
-def test_fit_command_writes_the_parameters(results):
-    done = fit_command(results, "fit", "--corner", "tt", "circuit_twotone_m45.dat", "circuit_twotone_m40.dat")
-    assert done.returncode == 0, done.stderr
-    values = figures(done.stdout)
-    assert set(values) == {"circuit_s21_db", "circuit_nf_db", "circuit_iip3_dbm", "circuit_im3_slope"}
-    lines = (results / "lna60_model.params").read_text().splitlines()
-    assert lines[0] == "* lna60_model fitted at tt by rfmeasure.model_fit"
-    written = dict(line[2:].split(";")[0].strip().split("=") for line in lines if line.startswith("+"))
-    assert set(written) == set(KNOWN)
-    for name, value in KNOWN.items():
-        assert float(written[name]) == pytest.approx(value, rel=1e-2), name
-
-
-def written_parameters(folder):
-    lines = (folder / "lna60_model.params").read_text().splitlines()
-    return {name: float(value) for name, value in (line[2:].split(";")[0].strip().split("=") for line in lines if line.startswith("+"))}
-
-
-def test_fit_without_two_tones_leaves_g3_at_zero(results):
-    done = fit_command(results, "fit", "--corner", "ss_hot")
-    assert done.returncode == 0, done.stderr
-    assert set(figures(done.stdout)) == {"circuit_s21_db", "circuit_nf_db"}
-    written = written_parameters(results)
-    assert written["g3"] == 0
-    assert written["nout"] == pytest.approx(KNOWN["nout"], rel=1e-2)
-
-
-def test_gain_fit_needs_no_noise_run(results):
-    (results / "circuit_noise.dat").unlink()
-    done = fit_command(results, "fit", "--no-noise")
-    assert done.returncode == 0, done.stderr
-    assert set(figures(done.stdout)) == {"circuit_s21_db"}
-    written = written_parameters(results)
-    assert written["nin"] == written["nout"] == written["g3"] == 0
-    for name in LINEAR:
-        assert written[name] == pytest.approx(KNOWN[name], rel=1e-2), name
-
-
-@pytest.mark.parametrize("missing", ["circuit.s2p", "circuit_noise.dat", "circuit_twotone_m40.dat"])
-def test_missing_result_fails(results, missing):
-    (results / missing).unlink()
-    done = fit_command(results, "fit", "circuit_twotone_m45.dat", "circuit_twotone_m40.dat")
-    assert done.returncode == 1
-    assert f"{missing}: no such file" in done.stderr
-    assert not (results / "lna60_model.params").exists()
-
-
-@pytest.mark.parametrize("garbled, case", [
-    ("circuit.s2p", "garbled.s2p"),
-    ("circuit_noise.dat", "garbled_noise.dat"),
-    ("circuit_twotone_m40.dat", "model_twotone_garbled.dat"),
-])
-def test_garbled_result_fails(results, cases, garbled, case):
-    shutil.copy(cases / case, results / garbled)
-    done = fit_command(results, "fit", "circuit_twotone_m45.dat", "circuit_twotone_m40.dat")
-    assert done.returncode == 1
-    assert done.stderr.startswith("error: ") and garbled in done.stderr
-    assert not (results / "lna60_model.params").exists()
-
-
-def test_short_record_and_wrong_slope_fail(results):
-    record = np.loadtxt(results / "circuit_twotone_m40.dat")
-    np.savetxt(results / "short.dat", record[record[:, 0] < 1.5e-9])
-    with pytest.raises(MeasurementError, match="shorter than"):
-        fit_cubic(KNOWN, [results / "short.dat"])
-
-    # the same record twice, 5 dB apart at the input and in IM3 alike
-    louder = record.copy()
-    louder[:, [1, 3]] *= 10 ** (5 / 20)
-    np.savetxt(results / "louder.dat", louder)
-    with pytest.raises(MeasurementError, match="IM3"):
-        im3_slope([results / "circuit_twotone_m40.dat", results / "louder.dat"])
-
-
-# The model compiled and simulated alone must give back the parameters it was given.
 
 def run_tool(arguments, folder):
     tool = arguments[0]
@@ -221,77 +42,323 @@ def run_tool(arguments, folder):
         pytest.fail(f"{tool} is not on PATH, so the model cannot be checked")
     done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "error" not in done.stdout.lower() + done.stderr.lower(), done.stdout + done.stderr
+    assert not re.search(r"^\s*error", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE), done.stdout + done.stderr
     return done
 
 
+def fit_command(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "rfmeasure.model_fit", *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def write_sweep(path, sweeps):
+    """A 6-port run's S columns as wrdata writes them, from the Y-matrix of each stage."""
+    columns = []
+    for stage in STAGES:
+        frequency, y = sweeps[stage]
+        s = admittance_to_s(y)
+        for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            columns += [frequency, s[:, row, column].real, s[:, row, column].imag]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def module_deck(analysis, body):
+    return f"""* hbt_stage alone
+.include stage_models.param
+{body}
+.control
+pre_osdi hbt_stage.osdi
+{analysis}
+.endc
+.end
+"""
+
+
 @pytest.fixture(scope="module")
-def model_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("module")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run_tool(["openvaf", str(ROOT / "model/lna60_model.va"), "-o", "lna60_model.osdi"], folder)
-    write_parameters(folder / "lna60_model.params", KNOWN, "test")
-    for name in ("model_va_sparams", "model_va_noise"):
-        shutil.copy(ROOT / "benches" / f"{name}.sp", folder)
-        run_tool(["ngspice", "-b", f"{name}.sp"], folder)
-    deck = (ROOT / "benches/model_va_twotone.sp").read_text()
-    for level in (45, 40):
-        (folder / f"twotone_m{level}.sp").write_text(deck.replace(".param ptone=-45", f".param ptone=-{level}"))
-        run_tool(["ngspice", "-b", f"twotone_m{level}.sp"], folder)
-        (folder / "twotone.dat").rename(folder / f"model_twotone_m{level}.dat")
+    run_tool(["openvaf", str(ROOT / "model/hbt_stage.va"), "-o", "hbt_stage.osdi"], folder)
     return folder
 
 
-def test_compiled_model_has_its_parameters(model_runs):
-    network = skrf.Network(str(model_runs / "model.s2p"))
-    fitted = fit_linear(network.f, network.s)
+def test_synthetic_stage_is_recovered():
+    fitted = fit_stage(SWEEP, stage_admittance(KNOWN, SWEEP))
     for name in LINEAR:
-        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-3, abs=1e-18), name
-
-    frequency, factor = noise_factor_of_run(model_runs / "model_noise.dat")
-    input_density, output_density = fit_noise(fitted, frequency, factor)
-    assert input_density == pytest.approx(KNOWN["nin"], rel=1e-2)
-    assert output_density == pytest.approx(KNOWN["nout"], rel=1e-2)
-
-    paths = [model_runs / f"model_twotone_m{level}.dat" for level in (45, 40)]
-    assert fit_cubic(fitted, paths) == pytest.approx(KNOWN["g3"], rel=2e-2)
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-4), name
+    assert fitted["fit_error"] < 1e-6
 
 
-def test_report_command_on_the_model(model_runs):
-    write_touchstone(model_runs / "circuit.s2p", dict(KNOWN, gm=2 * KNOWN["gm"]))
-    done = fit_command(model_runs, "report", "model_twotone_m45.dat", "model_twotone_m40.dat")
+def test_stage_sweep_round_trips_through_its_file(tmp_path):
+    other = dict(KNOWN, rb=15.0, gm=0.047)
+    sweeps = {"q1": (SWEEP, stage_admittance(KNOWN, SWEEP)), "q2": (SWEEP, stage_admittance(other, SWEEP)), "q3": (SWEEP, stage_admittance(KNOWN, SWEEP))}
+    found = read_stage_sweep(write_sweep(tmp_path / "stages_sp.dat", sweeps))
+    for stage in STAGES:
+        assert np.allclose(s_to_admittance(found[stage][1]), sweeps[stage][1], rtol=1e-6)
+
+
+def test_compiled_module_has_its_parameters(compiled):
+    """The module simulated alone in ngspice must give back the parameters it was written with."""
+    write_stage_models(compiled / "stage_models.param", {stage: KNOWN for stage in STAGES}, "test")
+    body = """vport1 b 0 dc 0 ac 1 portnum 1 z0 50
+vport2 c 0 dc 0 ac 0 portnum 2 z0 50
+nq c b 0 0 q1_stage
+.csparam Rbase=50"""
+    (compiled / "sweep.sp").write_text(module_deck("sp dec 20 1g 120g\nwrdata sweep.dat S_1_1 S_1_2 S_2_1 S_2_2", body))
+    run_tool(["ngspice", "-b", "sweep.sp"], compiled)
+    table = np.loadtxt(compiled / "sweep.dat")
+    frequency = table[:, 0]
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    for position, (row, column) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        s[:, row, column] = table[:, 3 * position + 1] + 1j * table[:, 3 * position + 2]
+    y = s_to_admittance(s)
+    assert np.allclose(y, stage_admittance(KNOWN, frequency), rtol=1e-6, atol=1e-9)
+    fitted = fit_stage(frequency, y)
+    for name in LINEAR:
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-3), name
+
+
+def module_two_tone(folder, g3, amplitude, name):
+    """Two tones at the module's base, collector held, as the stage bench drives the transistors."""
+    write_stage_models(folder / "stage_models.param", {stage: dict(KNOWN, g3=g3) for stage in STAGES}, "test")
+    low, high = STAGE_TONES
+    body = f"""vlow b mid dc 0 sin(0 {amplitude} {low:g})
+vhigh mid 0 dc 0 sin(0 {amplitude} {high:g})
+vic c 0 0
+nq c b 0 0 q1_stage
+.option method=trap trtol=1000 reltol=1e-6 vntol=1e-8 abstol=1e-14"""
+    analysis = f"tran 0.2p 0.6n 0 0.2p\nlet ic = -i(vic)\nwrdata {name} v(b) ic v(b) ic v(b) ic"
+    (folder / f"{name}.sp").write_text(module_deck(analysis, body))
+    run_tool(["ngspice", "-b", f"{name}.sp"], folder)
+    return folder / name
+
+
+@pytest.fixture(scope="module")
+def tone_records(compiled):
+    found = {}
+    for g3 in (KNOWN["g3"], -KNOWN["g3"]):
+        found[g3] = [stage_tone_phasors(module_two_tone(compiled, g3, level, f"tones_{g3:g}_{level * 1e3:g}.dat"), 3) for level in (2e-3, 4e-3)]
+    return found
+
+
+def test_cubic_fit_recovers_g3_of_both_signs(tone_records):
+    for g3, runs in tone_records.items():
+        records = [run[0] for run in runs]
+        assert fit_cubic(KNOWN, records) == pytest.approx(g3, rel=1e-2)
+        assert stage_im3_slope(records) == pytest.approx(3, abs=0.02)
+
+
+def test_base_drive_of_a_stage_without_base_resistance_is_the_lag():
+    bare = dict(KNOWN, rb=1e-9)
+    assert base_drive(bare, 60e9) == pytest.approx(1 / (1 + 2j * np.pi * 60e9 * KNOWN["tau"]), rel=1e-6)
+
+
+@pytest.fixture(scope="module")
+def kit_stages(tmp_path_factory):
+    """The stage bench on the kit's npn13G2 at tt, as the model bench runs it."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set, so the kit's stage bench cannot run")
+    folder = tmp_path_factory.mktemp("kit")
+    osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
+    (folder / "stage_bias.param").write_text(TT_BIAS)
+    deck = (ROOT / "benches/model_stages.sp").read_text().splitlines()
+    (folder / "model_stages.sp").write_text("\n".join([deck[0], KIT_HEADER.format(pdk=pdk)] + deck[1:]) + "\n")
+    done = run_tool(["ngspice", "-b", "model_stages.sp"], folder)
+    (folder / "model_stages.log").write_text(done.stdout)
+    return folder
+
+
+def test_kit_stages_round_trip_through_the_module(kit_stages, compiled):
+    """Each stage fitted from the kit's devices and simulated as the module must give the kit's Y back."""
+    sweeps = read_stage_sweep(kit_stages / "stages_sp.dat")
+    currents = printed_values(kit_stages / "model_stages.log", ("ic_1", "ib_1"))
+    assert currents["ic_1"] == pytest.approx(2.72e-3, rel=0.02)
+    stages = {}
+    for stage in STAGES:
+        frequency, s = sweeps[stage]
+        stages[stage] = dict(fit_stage(frequency, s_to_admittance(s)), g3=0.0, ic=1e-3, ib=1e-5)
+        assert stages[stage]["fit_error"] < 0.1, stage
+    write_stage_models(compiled / "stage_models.param", stages, "tt")
+
+    body = "\n".join(f"vport{2 * index + 1} b{index} 0 dc 0 ac 1 portnum {2 * index + 1} z0 50\n"
+                     f"vport{2 * index + 2} c{index} 0 dc 0 ac 0 portnum {2 * index + 2} z0 50\n"
+                     f"nq{index} c{index} b{index} 0 0 {stage}_stage" for index, stage in enumerate(STAGES))
+    vectors = " ".join(f"S_{2 * index + row}_{2 * index + column}" for index in range(3) for row, column in ((1, 1), (1, 2), (2, 1), (2, 2)))
+    (compiled / "kit_module.sp").write_text(module_deck(f"sp dec 20 1g 120g\nwrdata module_sp.dat {vectors}", body + "\n.csparam Rbase=50"))
+    run_tool(["ngspice", "-b", "kit_module.sp"], compiled)
+    module = read_stage_sweep(compiled / "module_sp.dat")
+    for stage in STAGES:
+        kit = s_to_admittance(sweeps[stage][1])
+        ours = s_to_admittance(module[stage][1])
+        scale = np.sqrt(np.mean(np.abs(kit) ** 2, axis=0))
+        assert np.max(np.abs(ours - kit) / (np.abs(kit) + 0.1 * scale)) < 0.1, stage
+
+
+# Extracted wiring
+
+WIRING = """* a small extracted core
+.subckt lna60_core vdd vss in fb x y xs s o
+X1 x in vss vss npn13g2 nx=1
+Cw0 in vss 20f
+Cw1 in fb 1.5e-15
+Cw2 fb vss 4e-15
+Cw3 x vss 14.2e-15
+Cw4 y vss 13e-15
+Cw5 y s 2e-15
+Cw6 xs vss 3e-15
+Cw7 s vss 15e-15
+Cw8 o vss 4.4e-15
+Cw9 xaux_base vss 17e-15
+Cw10 xsum_base vss 54e-15
+Cw11 vdd vss 100e-15
+.ends lna60_core
+"""
+
+
+def test_net_capacitance_sums_every_capacitor_at_a_net(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(WIRING)
+    totals = net_capacitance(path)
+    assert set(totals) == set(WIRED_NETS)
+    assert totals["in"] == pytest.approx(21.5e-15)
+    assert totals["fb"] == pytest.approx(5.5e-15)
+    assert totals["s"] == pytest.approx(17e-15)
+    assert totals["y"] == pytest.approx(15e-15)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Cw8 o vss 4.4e-15\n", ""), "no capacitance at o"),
+    (("Cw3 x vss 14.2e-15", "Cw3 x vss 14.2e-15 m=2"), "is not 'name node node value'"),
+    (("Cw3 x vss 14.2e-15", "Cw3 x vss 14.2q"), "is not a number"),
+    (("Cw3 x vss 14.2e-15", "Cw3 x vss"), "is not 'name node node value'"),
+    ((".subckt lna60_core vdd vss in fb x y xs s o\n", ""), "not an extracted netlist"),
+])
+def test_missing_net_or_garbled_line_fails(tmp_path, change, message):
+    path = tmp_path / "core.spice"
+    old, new = change
+    assert old in WIRING
+    path.write_text(WIRING.replace(old, new))
+    with pytest.raises(MeasurementError, match=message):
+        net_capacitance(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        net_capacitance(tmp_path / "absent.spice")
+
+
+# Printed values and records
+
+def test_missing_or_garbled_printed_value_fails(tmp_path):
+    log = tmp_path / "model_bias.log"
+    log.write_text("ic_q1 = 2.7e-03\nv_x = 1.19\n")
+    assert printed_values(log, ("ic_q1", "v_x")) == {"ic_q1": 2.7e-3, "v_x": 1.19}
+    with pytest.raises(MeasurementError, match="no value for v_o"):
+        printed_values(log, ("ic_q1", "v_o"))
+    log.write_text("ic_q1 = 2.7e-0.3\n")
+    with pytest.raises(MeasurementError, match="holds no number"):
+        printed_values(log, ("ic_q1",))
+
+
+def test_garbled_stage_sweep_fails(tmp_path, cases):
+    sweeps = {stage: (SWEEP, stage_admittance(KNOWN, SWEEP)) for stage in STAGES}
+    table = np.loadtxt(write_sweep(tmp_path / "stages_sp.dat", sweeps))
+    np.savetxt(tmp_path / "narrow.dat", table[:, :33])
+    with pytest.raises(MeasurementError, match="33 columns"):
+        read_stage_sweep(tmp_path / "narrow.dat")
+    shifted = table.copy()
+    shifted[:, 15] *= 1.1
+    np.savetxt(tmp_path / "shifted.dat", shifted)
+    with pytest.raises(MeasurementError, match="is not the frequency"):
+        read_stage_sweep(tmp_path / "shifted.dat")
+    shutil.copy(cases / "garbled_noise.dat", tmp_path / "garbled.dat")
+    with pytest.raises(MeasurementError):
+        read_stage_sweep(tmp_path / "garbled.dat")
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_stage_sweep(tmp_path / "absent.dat")
+
+
+def test_short_stage_record_fails(tone_records, compiled, tmp_path):
+    record = np.loadtxt(compiled / f"tones_{KNOWN['g3']:g}_2.dat")
+    np.savetxt(tmp_path / "short.dat", record[record[:, 0] < 0.4e-9])
+    with pytest.raises(MeasurementError, match="shorter than"):
+        stage_tone_phasors(tmp_path / "short.dat", 3)
+
+
+def test_stage_slope_far_from_three_fails(tone_records):
+    low, _high = tone_records[KNOWN["g3"]]
+    frequencies, drive, current = low[0]
+    # the same run twice, 6 dB apart at the base and in IM3 alike
+    louder = (frequencies, {name: 2 * value for name, value in drive.items()}, {name: 2 * value for name, value in current.items()})
+    with pytest.raises(MeasurementError, match="IM3"):
+        stage_im3_slope([low[0], louder])
+
+
+# The worst of a set
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, -0.5], -0.5),
+    ([-0.5, 0.2], -0.5),
+    ([0.5, -0.2], 0.5),
+    ([-0.2, 0.5], 0.5),
+    ([0.1, 0.3, 0.2], 0.3),
+    ([0.2, 0.3, 0.1], 0.3),
+])
+def test_worst_is_the_largest_in_either_order(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_or_of_a_nan_fails():
+    with pytest.raises(MeasurementError):
+        worst([])
+    with pytest.raises(MeasurementError):
+        worst([0.1, float("nan")])
+
+
+# The report
+
+def write_two_port(path, y, frequency):
+    import skrf
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=admittance_to_s(y), z0=50)
+    network.write_touchstone(str(path.with_suffix("")))
+
+
+def amplifier(gain, frequency):
+    """A unilateral two-port of the given S21 in the band, matched at both ports."""
+    y = np.zeros((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = 1 / 50
+    y[:, 1, 0] = -4 / 50 * gain
+    return y
+
+
+@pytest.mark.parametrize("slope", [0.2, -0.2])
+def test_band_error_is_the_largest_difference_of_either_sign(tmp_path, slope):
+    frequency = np.linspace(50e9, 70e9, 81)
+    circuit = np.full(len(frequency), 5.0)
+    model = circuit * 10 ** (slope * (frequency - 60e9) / 1e9 / 20)
+    write_two_port(tmp_path / "circuit.s2p", amplifier(circuit, frequency), frequency)
+    write_two_port(tmp_path / "model.s2p", amplifier(model, frequency), frequency)
+    done = fit_command(tmp_path, "report", "--no-noise")
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
-    assert values["s21_db"] == pytest.approx(20 * np.log10(abs(admittance_to_s(model_admittance(KNOWN, [60e9]))[0, 1, 0])), abs=0.01)
-    assert values["s21_error_db"] > 1
-    assert np.isfinite(values["nf_db"]) and np.isfinite(values["iip3_dbm"])
+    assert values["s21_error_db"] == pytest.approx(0, abs=1e-6)
+    assert values["s21_band_error_db"] == pytest.approx(abs(slope) * 4, rel=1e-3)
 
-
-def test_gain_report_reads_the_s_parameters_alone(model_runs, tmp_path):
-    folder = tmp_path / "gain"
-    folder.mkdir()
-    shutil.copy(model_runs / "model.s2p", folder)
-    write_touchstone(folder / "circuit.s2p", KNOWN)
-    done = fit_command(folder, "report", "--no-noise")
-    assert done.returncode == 0, done.stderr
-    values = figures(done.stdout)
-    assert set(values) == {"s21_db", "s21_error_db", "s21_band_error_db"}
-    assert values["s21_error_db"] < 0.01
-
-    (folder / "model.s2p").unlink()
-    done = fit_command(folder, "report", "--no-noise")
+    (tmp_path / "model.s2p").unlink()
+    done = fit_command(tmp_path, "report", "--no-noise")
     assert done.returncode == 1 and "model.s2p: no such file" in done.stderr
 
 
-def test_diverging_model_run_gives_no_intercept(records, tmp_path, capsys):
-    """An output that grows through the record is no low-level cubic, so no IIP3 is printed."""
-    assert "iip3_dbm" in model_intercept(records["known"])
+def test_model_netlist_holds_the_stages_passives():
+    """Every MIM and resistor of the stages, bar the references, is in the model netlist at its size."""
+    def sizes(text, kind):
+        return sorted(re.findall(rf"\S+ {kind} (w=\S+ l=\S+(?: wfeed=\S+)?)", text))
 
-    diverging = []
-    for path in records["known"]:
-        record = np.loadtxt(path)
-        record[:, 3] += 1e-3 * np.exp(record[:, 0] / 0.2e-9) * np.sin(2 * np.pi * 107e9 * record[:, 0])
-        np.savetxt(tmp_path / path.name, record)
-        diverging.append(tmp_path / path.name)
-    assert model_intercept(diverging) == {}
-    assert "no model IIP3" in capsys.readouterr().err
+    stages = "".join((ROOT / f"ip/{name}.spice").read_text() for name in ("main_stage", "aux_stage", "sum_stage"))
+    stages = "\n".join(line for line in stages.splitlines() if not line.startswith(("xrref", "xrem")))
+    model = (ROOT / "model/lna60_model.spice").read_text()
+    assert sizes(model, "cap_rfcmim") == sizes(stages, "cap_rfcmim")
+    assert sizes(model, "rppd") == sizes(stages, "rppd")
