@@ -75,8 +75,8 @@ function: setup
 # the Verilog-A model fitted at one corner, its .osdi and parameters kept in $(BUILD)/model
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/model/signoff
-	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/lna60_model.osdi $(BUILD)/model/
-	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/lna60_model.params $(BUILD)/model/lna60_model_$(CORNER).params
+	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/hbt_stage.osdi $(BUILD)/model/
+	cp $(BUILD)/model/signoff/spec/model/$(CORNER)/stage_models.param $(BUILD)/model/stage_models_$(CORNER).param
 
 testmode: setup rtl schematic
 	signoff sim $(CONFIG) selftest --corner $(CORNER) --samples 0

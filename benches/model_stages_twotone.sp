@@ -3,7 +3,7 @@
 
 * vtone is each tone's peak at the base, set again for the second run. The collectors sit on
 * their DC sources, so VCE stays at the amplifier's operating point whatever the drive.
-.param vtone=2m
+.param vtone=5m
 
 * Q1, ten one-emitter instances
 vref1 ref1 0 {v_ref1}
@@ -72,7 +72,7 @@ let ic1 = -i(vic1)
 let ic2 = -i(vic2)
 let ic3 = -i(vic3)
 wrdata stages_twotone_low.dat v(b1) ic1 v(b2) ic2 v(b3) ic3
-alterparam vtone=4m
+alterparam vtone=10m
 reset
 tran 0.2p 0.6n 0 0.2p
 let ic1 = -i(vic1)

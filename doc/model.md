@@ -1,39 +1,72 @@
 # Behavioural model
 
-`model/lna60_model.va` is a two-port of the whole amplifier around 60 GHz, for system simulation of the receiver. Each port is a parallel G, C and L to ground. The forward path is a transadmittance with a cubic term, and a small reverse transadmittance carries the isolation. A white noise current at each port sets the noise figure.
+The model of lna60 is built from its blocks. Each of Q1, Q2 and Q3 is one instance of a Verilog-A HBT stage (`model/hbt_stage.va`), fitted from a bench of that stage alone. The amplifier is then a small netlist (`model/lna60_model.spice`) that holds the three stage instances, the core's own passives as the kit's devices, the wiring capacitance of the extracted core at each RF net, and the same `lna60_network` as the transistor benches. No parameter is fitted to the whole amplifier's S-parameters or noise, so when we compare the model with the extracted transistors, the model is making a prediction.
 
-| Term | Equation |
-|---|---|
-| input port | i(in) = gin v1 + cin dv1/dt + (1/lin) integral of v1 |
-| output port | i(out) = gout v2 + cout dv2/dt + (1/lout) integral of v2 |
-| forward | i(out) += gm v1 - g3 v1^3 + cm dv1/dt |
-| reverse | i(in) += gr v2 + cr dv2/dt |
-| noise | white currents of density nin at in and nout at out |
+## Stage module
 
-The model uses `ddt` only, because OpenVAF compiles event functions but gets them wrong. It compiles with `openvaf model/lna60_model.va`, and ngspice loads the `.osdi` with `pre_osdi`.
+The module is small-signal about its bias. The model netlist ties vdd to ground, so every node sits at 0 V, and the DC currents enter only as the shot-noise parameters. A multi-instance stage (Q1 has ten instances) is one module instance with the stage's lumped parameters. The terminals are c, b, e and s (substrate), with one internal base node bi behind rb and one internal node that carries the transit delay.
 
-## Fit
+| Term | Equation | Parameters |
+|---|---|---|
+| base resistance | i(b, bi) = v(b, bi) / rb | rb |
+| base-emitter | i(bi, e) = gpi vbe + cpi dvbe/dt, with vbe = v(bi, e) | gpi, cpi |
+| base-collector | i(bi, c) = cbci dv(bi, c)/dt, and i(b, c) = cbcx dv(b, c)/dt | cbci, cbcx |
+| transit delay | vd + tau dvd/dt = vbe | tau |
+| collector current | i(c, e) = gm vd - g3 vd^3 + go v(c, e) | gm, g3, go |
+| collector-substrate | i(c, s) = ccs dv(c, s)/dt | ccs |
+| noise | 2 q ic from c to e, 2 q ib from bi to e, 4 k T / rb across rb | ic, ib, rb |
 
-The parameters are fitted at each corner by the `model` bench (`benches/model.sh`), which runs on the extracted core:
+The delay is a first-order lag rather than `absdelay`, because OpenVAF compiles event and delay functions but gets them wrong. The module uses `ddt` only. It compiles with `openvaf model/hbt_stage.va`, and ngspice loads the `.osdi` with `pre_osdi`.
 
-1. S-parameters from 50 to 70 GHz are turned into a Y-matrix. The four admittances are made exact at 60 GHz, and the slope of each port's susceptance from 57 to 63 GHz splits C from L. Where a port wants no coil, L is held at 100 nH.
-2. The noise figure from 50 to 70 GHz sets the two noise densities. NF at 60 GHz is held exact, and the split between the ports follows the shape of NF over the band, since output noise grows where the gain falls.
-3. Two tones at 59.5 and 60.5 GHz, at -45 and -40 dBm each, give IM3. We fit g3 from its size, and the run is rejected unless IM3 grows 2.5 to 3.5 dB for each dB. A single-tone compression sweep would push Q3 past 1.6 V at ff_cold, so IIP3 is an extrapolation from low level. The bench fails if any VCE of Q1 to Q3 reaches 1.6 V. The two-tone runs of the transistors take about 270 of a run's 300 CPU-seconds, so they run at tt alone. At the other corners g3 is left at 0, and the model gives no IIP3 there.
+We split the base-collector capacitance into a part inside rb (cbci) and a part outside it (cbcx), because without cbcx the fit of y11 and y12 was off by 3.3% at 56 GHz and 7% at 112 GHz on Q1 at tt, against 1.3% and 2.4% with it. An emitter resistance was tried as well and the fit drove it to zero, so it was left out, and gm is the stage's effective transconductance (73.5 mS for Q1 at 2.72 mA at tt).
 
-The bench then compiles the model, simulates it alone (S-parameters, noise and, at tt, the same two tones), and prints the model's figures beside the transistors'. Nothing is kept between runs or corners. A second bench, model_s21 (`benches/model.sh gain`), fits the admittances alone and runs the model's S-parameters, in about 10 CPU-seconds. The row model_gain and the planted output-coil fault read it, because the fault reruns its row at every corner. `make model` runs it at one corner (`CORNER=ss_hot`, default tt) and leaves `lna60_model.osdi` and the fitted `.model` card in `build/model`.
+## Stage benches and fit
+
+The `model` bench (`benches/model.sh`) runs at its corner on the extracted core, and nothing is kept between runs or corners.
+
+1. `benches/model_bias.sp` takes the amplifier's operating point from the extracted core with its network: each stage's collector current in its coil, the three reference nodes (ref1 to ref3), and v(x), v(y), v(o) and v(s).
+2. `benches/model_stages.sp` runs the bare devices of each stage alone, each with its own reference and feed, with the reference node and the collector held at the amplifier's voltages and Q3's emitter at v(s). Ideal bias tees (1 kH and 1 F) keep the feed and the sources out of the ports, and one 6-port sweep gives each stage's Y-parameters from 1 to 120 GHz. The bench fails if a stage carries a collector current more than 1% away from its current in the amplifier (they agree to 0.03% at tt).
+3. `benches/model_stages_twotone.sp` drives each base with two tones at 58 and 62 GHz, at 5 mV and then 10 mV each, with the collector held on its DC source, so VCE stays at the amplifier's operating point. The fit takes g3 from the collector's IM3 at 54 and 66 GHz, given the stage's fitted linear part, and it fails unless IM3 grows 2.5 to 3.5 dB per dB.
+4. `rfmeasure.model_fit` fits rb, gpi, cpi, cbci, cbcx, gm, tau, go and ccs of each stage by least squares over the whole sweep. Each element's error is weighted by its own size plus a tenth of its RMS over the sweep, so that y12 counts as much as y21. The fit prints its largest weighted error (about 0.045 at tt).
+5. The extracted wiring at in, fb, x, y, xs, s, o and the two internal bases (xaux_base, xsum_base) is summed from the capacitors of the extracted netlist, coupling between RF nets counted to ground at both ends. The bench fails if a net has no capacitor or a capacitor line cannot be read.
+
+The bench then compiles the module and runs the model netlist alone: S-parameters from 50 to 70 GHz, noise from 50 to 70 GHz and the amplifier's two tones at -45 and -40 dBm. At tt it also runs the transistors' two tones at the same levels (`benches/model_twotone.sp`), which take about 320 of the bench's 350 CPU-seconds there. It fails if any VCE of Q1 to Q3 reaches 1.6 V in those runs.
+
+The short bench model_s21 (`benches/model.sh gain`) runs steps 1, 2, 4 and 5 and the S-parameters of both the model and the transistors, in about 6 CPU-seconds past the extraction. The row model_gain and the planted fault `tests/faults/output_coil_value.patch` read it. Because the model shares `lna60_network`, the fault moves the model's S21 directly. `make model` runs the full bench at one corner (`CORNER=ss_hot`, default tt) and leaves `hbt_stage.osdi` and the fitted `.model` cards in `build/model`.
 
 | Figure | Meaning |
 |---|---|
-| model.s21_db | the model's own S21 at 60 GHz (model_s21.s21_db, the same figure from the short bench, is held at 10 dB or more by the row model_gain) |
-| model.s21_error_db | the model's S21 against the transistors' at 60 GHz, the row model_s21 |
-| model.s21_band_error_db | the largest S21 difference from 57 to 64 GHz, not held by a row |
-| model.iip3_dbm | the model's IIP3 from its own two-tone run, the stretch row iip3, at tt only |
-| model.nf_db | the model's NF at 60 GHz |
-| model.circuit_s21_db, circuit_nf_db, circuit_iip3_dbm | the transistors' figures that the fit used |
+| model.s21_db | the model's own S21 at 60 GHz (model_s21.s21_db from the short bench is held at 10 dB or more by the row model_gain) |
+| model.s21_error_db | the model's S21 against the transistors' at 60 GHz, the locked row model_s21 |
+| model.s21_band_error_db | the largest S21 difference from 57 to 64 GHz, the row model_band |
+| model.nf_db, model.nf_error_db | the model's NF at 60 GHz and its difference from the transistors', the row model_nf |
+| model.q1_share | Q1's share of the model's output noise power at 60 GHz |
+| model.iip3_dbm | the model's IIP3 from its own two tones, the stretch row iip3, at every corner |
+| model.iip3_error_db | the model's IIP3 against the transistors', the row model_iip3, at tt only |
+| model.circuit_s21_db, circuit_nf_db, circuit_iip3_dbm | the transistors' own figures |
 | model.vce_max_v | the largest VCE in the transistors' two-tone runs, at tt only |
 
-## Limits of the model
+## Results
 
-Because the admittances are exact at 60 GHz, model.s21_error_db comes out as 0 and its row only shows that the fit, the compile and the model's run agree. Away from 60 GHz the model drifts from the transistors. The largest difference from 57 to 64 GHz is printed as model.s21_band_error_db. The CI run of 23 December 2026 on commit 83cc2f6 gave 0.54, 1.13, 1.44 and 1.51 dB at tt, ss_cold, ss_hot and ff_cold (model against the extracted core). g3 is real, so the model gives IM3 the right size but not its phase. At ss_hot the fit put nearly all the noise at the output port.
+These figures come from `signoff sim signoff/lna60.toml model --corner CORNER` on this branch (model against the extracted core). The rows are met where no note says otherwise.
 
-A slip in the circuit moves the model with it, so model_s21 can't see one. The row model_gain holds the model's own gain instead, and the planted fault `tests/faults/output_coil_value.patch` (Lo entered as 1510 pH instead of 151 pH) takes it to 4.1 dB at tt and 0.7 dB at ss_hot in the same CI run.
+| Corner | S21 error at 60 GHz (dB) | Band error (dB) | NF transistors / model (dB) | NF error (dB) | Q1 share | IIP3 model (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 0.375 | 0.449 | 3.771 / 3.646 | 0.125 | 0.212 | 1.28 |
+| ss_cold | 0.518 | 0.518 | 3.661 / 3.502 | 0.158 | 0.215 | -1.26 |
+| ss_hot | 0.541 | 0.601 | 5.048 / 5.000 | 0.048 | 0.271 | 1.46 |
+| ff_cold | 0.334 | 0.408 | 2.895 / 2.769 | 0.126 | 0.156 | 0.58 |
+
+The model reads high at every corner, by 0.33 to 0.54 dB at 60 GHz, so the band error misses the aim of 0.3 dB while it holds the row of 1.0 dB. The NF error is within the aim of 0.3 dB at every corner. Q1's share of the output noise, 0.21 at tt, agrees with the schematic's own figure (noise_schematic.q1_share, about 0.2), so the model shows the cancellation.
+
+The transistors' IIP3 at tt is -5.89 dBm and the model's is 1.28 dBm, an error of 7.2 dB against the row's 1 dB. This row is not met (see the failure note on the model's IIP3).
+
+## Where the model stops being right
+
+- The cubic term is driven by vbe alone, so it holds the stage's own transfer nonlinearity and nothing that depends on VCE or on the base current. In the amplifier Q3's VCE swings by about 90 mV at -40 dBm, and the model gives 7 dB less IM3 than the transistors at tt.
+- g3 is real, so IM3 has the right size in the stage bench but not its phase.
+- The stage module is linear about one bias. It does not follow a bias change, so a fault in the bias or the references shows only through a new fit.
+- The feeds end on their references, which the model takes as AC ground. In the transistors the reference node is not a short.
+- Coupling between RF nets in the extracted core (up to 2.3 fF, s to xs) is counted to ground at both nets.
+- Base and collector shot noise are uncorrelated in the module, and the references' own noise is left out.
+- Above about 120 GHz the fit has no data, and the lag's phase moves away from a true delay by more than 1 degree.
