@@ -32,7 +32,7 @@ fail() {
 
 # nothing left from an earlier run
 rm -f model_*.sp model_*.log openvaf.log circuit.s2p model.s2p circuit_noise.dat circuit_twotone_*.dat model_noise.dat \
-  model_twotone_*.dat stages_*.dat twotone_m*.dat stage_bias.param model_nets.param stage_models.param hbt_stage.osdi
+  model_twotone_*.dat stages_*.dat twotone_m*.dat stage_bias.param model_wiring.spice stage_models.param hbt_stage.osdi
 
 # one thread, on top of signoff's own start-up file (models and OSDI)
 {
@@ -126,9 +126,9 @@ simulate model_sparams.sp circuit.s2p
 
 # each stage alone at the amplifier's bias
 fit bias "$SIGNOFF_NETLIST"
-[ -s stage_bias.param ] && [ -s model_nets.param ] || fail "the bias step wrote no stage_bias.param or model_nets.param"
+[ -s stage_bias.param ] && [ -s model_wiring.spice ] || fail "the bias step wrote no stage_bias.param or model_wiring.spice"
 stage_deck model_stages > model_stages.sp
-simulate model_stages.sp stages_sp.dat
+simulate model_stages.sp stages_sp.dat stages_sp_q3.dat
 stage_tones=()
 if [ "$mode" = full ]; then
   stage_deck model_stages_twotone > model_stages_twotone.sp

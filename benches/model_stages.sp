@@ -49,7 +49,8 @@ xq2d c2 b2 0 0 npn13G2 Nx=1
 xq2e c2 b2 0 0 npn13G2 Nx=1
 xq2f c2 b2 0 0 npn13G2 Nx=1
 
-* Q3, five one-emitter instances with the emitter held at v(s)
+* Q3, five one-emitter instances with the emitter held at v(s). Q3 works in common base, so
+* its emitter is a port as well.
 vref3 ref3 0 {v_ref3}
 xqref3 ref3 bref3 eref3 0 npn13G2 Nx=1
 xrref3 ref3 bref3 0 rppd w=0.5u l=15.48u
@@ -63,7 +64,10 @@ vic3 supply3 0 {v_o}
 lcollector3 supply3 c3 1k
 ccollector3 port6 c3 1
 vport6 port6 0 dc 0 ac 0 portnum 6 z0 50
-vemitter3 e3 0 {v_s}
+vemitter3 supply3e 0 {v_s}
+lemitter3 supply3e e3 1k
+cemitter3 port7 e3 1
+vport7 port7 0 dc 0 ac 0 portnum 7 z0 50
 xq3a c3 b3 e3 0 npn13G2 Nx=1
 xq3b c3 b3 e3 0 npn13G2 Nx=1
 xq3c c3 b3 e3 0 npn13G2 Nx=1
@@ -85,7 +89,8 @@ let ib_3 = i(vib3)
 let ileg_3 = -i(vref3)
 print ic_1 ib_1 ileg_1 ic_2 ib_2 ileg_2 ic_3 ib_3 ileg_3
 sp dec 20 1g 120g
-wrdata stages_sp.dat S_1_1 S_1_2 S_2_1 S_2_2 S_3_3 S_3_4 S_4_3 S_4_4 S_5_5 S_5_6 S_6_5 S_6_6
+wrdata stages_sp.dat S_1_1 S_1_2 S_2_1 S_2_2 S_3_3 S_3_4 S_4_3 S_4_4
+wrdata stages_sp_q3.dat S_5_5 S_5_6 S_5_7 S_6_5 S_6_6 S_6_7 S_7_5 S_7_6 S_7_7
 .endc
 
 .end

@@ -2,7 +2,7 @@
 .include ip/lna60_network.spice
 .include model/lna60_model.spice
 .include stage_models.param
-.include model_nets.param
+.include model_wiring.spice
 
 * ngspice 45 takes a resistor's noise temperature as its instance temp plus TNOM
 * (27 C), so temp=-10.15 holds the source at 290 K.

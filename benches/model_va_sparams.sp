@@ -2,7 +2,7 @@
 .include ip/lna60_network.spice
 .include model/lna60_model.spice
 .include stage_models.param
-.include model_nets.param
+.include model_wiring.spice
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -2,7 +2,7 @@
 .include ip/lna60_network.spice
 .include model/lna60_model.spice
 .include stage_models.param
-.include model_nets.param
+.include model_wiring.spice
 
 * ptone is the available power of each tone in dBm, etone its peak EMF
 .param ptone=-45 etone={sqrt(8*50*1m*pow(10, ptone/10))}

@@ -5,7 +5,7 @@
 module hbt_stage(c, b, e, s);
     inout c, b, e, s;
     electrical c, b, e, s;
-    electrical bi, lag;
+    electrical bi, lag, cs;
 
     // base
     parameter real rb = 10 from (0:inf);               // Ohm
@@ -24,6 +24,7 @@ module hbt_stage(c, b, e, s);
     // output
     parameter real go = 1e-5 from [0:inf);             // S
     parameter real ccs = 5e-15 from [0:inf);           // F
+    parameter real rsub = 50 from (0:inf);             // Ohm
 
     // DC currents, for shot noise only
     parameter real ic = 1e-3 from [0:inf);             // A
@@ -45,11 +46,13 @@ module hbt_stage(c, b, e, s);
         vd = V(lag);
 
         I(c, e) <+ gm * vd - g3 * vd * vd * vd + go * V(c, e);
-        I(c, s) <+ ddt(ccs * V(c, s));
+        I(c, cs) <+ ddt(ccs * V(c, cs));
+        I(cs, s) <+ V(cs, s) / rsub;
 
         // noise
         I(c, e) <+ white_noise(2 * `P_Q * ic, "collector");
         I(bi, e) <+ white_noise(2 * `P_Q * ib, "base");
         I(b, bi) <+ white_noise(4 * `P_K * $temperature / rb, "rb");
+        I(cs, s) <+ white_noise(4 * `P_K * $temperature / rsub, "rsub");
     end
 endmodule

@@ -30,14 +30,6 @@ xbypass6 base3 0 0 cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xbypass7 base3 0 0 cap_rfcmim w=9.2u l=9.2u wfeed=8u
 xbypass8 base3 0 0 cap_rfcmim w=9.2u l=9.2u wfeed=8u
 
-* wiring of the extracted core, each net's capacitance summed to ground
-cwire_in in 0 {c_in}
-cwire_fb fb 0 {c_fb}
-cwire_x x 0 {c_x}
-cwire_y y 0 {c_y}
-cwire_xs xs 0 {c_xs}
-cwire_s s 0 {c_s}
-cwire_o o 0 {c_o}
-cwire_base2 base2 0 {c_base2}
-cwire_base3 base3 0 {c_base3}
+* wiring of the extracted core, to ground and between the RF nets
+xwiring in fb x y xs s o base2 base3 lna60_wiring
 .ends lna60_model

@@ -34,14 +34,14 @@ CURRENT_TOLERANCE = 0.01
 
 # Nets of the extracted core whose capacitance enters the model, with the model's name for each
 WIRED_NETS = {
-    "in": "c_in", "fb": "c_fb", "x": "c_x", "y": "c_y", "xs": "c_xs", "s": "c_s", "o": "c_o",
-    "xaux_base": "c_base2", "xsum_base": "c_base3",
+    "in": "in", "fb": "fb", "x": "x", "y": "y", "xs": "xs", "s": "s", "o": "o",
+    "xaux_base": "base2", "xsum_base": "base3",
 }
 
-LINEAR = ("rb", "gpi", "cpi", "cbci", "cbcx", "gm", "tau", "go", "ccs")
+LINEAR = ("rb", "gpi", "cpi", "cbci", "cbcx", "gm", "tau", "go", "ccs", "rsub")
 UNITS = {
     "rb": "Ohm", "gpi": "S", "cpi": "F", "cbci": "F", "cbcx": "F", "gm": "S", "tau": "s",
-    "g3": "A/V^3", "go": "S", "ccs": "F", "ic": "A", "ib": "A",
+    "g3": "A/V^3", "go": "S", "ccs": "F", "rsub": "Ohm", "ic": "A", "ib": "A",
 }
 
 # Stage two tones 4 GHz apart. A 0.5 ns window holds whole periods of both tones and of
@@ -102,17 +102,17 @@ def write_stage_bias(path, bias):
 # Extracted wiring
 
 def net_capacitance(path, nets=tuple(WIRED_NETS)):
-    """Capacitance to anything else at each net, summed from the capacitors of an extracted netlist.
-
-    Coupling between two RF nets is counted to ground at both, since it stays under 2.5 fF.
+    """Wiring capacitance of an extracted netlist at each of nets: to ground, where the other
+    end is any other net, and between each pair of them.
     """
-    totals = {net: 0.0 for net in nets}
+    ground = {net: 0.0 for net in nets}
+    coupling = {}
     touched = set()
     lines = Path(path).read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MeasurementError(f"{path}: no .subckt line, so this is not an extracted netlist")
     for number, line in enumerate(lines, 1):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         if len(fields) != 4:
@@ -123,61 +123,85 @@ def net_capacitance(path, nets=tuple(WIRED_NETS)):
             raise MeasurementError(f"{path}:{number}: {error}") from error
         if not value >= 0:
             raise MeasurementError(f"{path}:{number}: negative capacitance {value}")
-        for node in fields[1:3]:
-            if node in totals:
-                totals[node] += value
-                touched.add(node)
+        first, second = fields[1:3]
+        if first in ground and second in ground and first != second:
+            pair = tuple(sorted((first, second)))
+            coupling[pair] = coupling.get(pair, 0.0) + value
+        elif first in ground:
+            ground[first] += value
+        elif second in ground:
+            ground[second] += value
+        touched.update(node for node in (first, second) if node in ground)
     missing = [net for net in nets if net not in touched]
     if missing:
         raise MeasurementError(f"{path}: no capacitance at {', '.join(missing)}")
-    return totals
+    return ground, coupling
 
 
-def write_net_capacitance(path, totals):
-    lines = ["* extracted wiring capacitance of each RF net, written by rfmeasure.model_fit"]
-    lines += [f".param {WIRED_NETS[net]}={value:.6e}" for net, value in totals.items()]
+def write_wiring(path, ground, coupling):
+    nodes = " ".join(WIRED_NETS.values())
+    lines = ["* extracted wiring of the RF nets, written by rfmeasure.model_fit", f".subckt lna60_wiring {nodes}"]
+    lines += [f"cground_{WIRED_NETS[net]} {WIRED_NETS[net]} 0 {value:.6e}" for net, value in ground.items()]
+    for (first, second), value in sorted(coupling.items()):
+        lines.append(f"ccouple_{WIRED_NETS[first]}_{WIRED_NETS[second]} {WIRED_NETS[first]} {WIRED_NETS[second]} {value:.6e}")
+    lines.append(".ends lna60_wiring")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 # Stage admittance
 
-def stage_admittance(parameters, frequency):
-    """Two-port Y of the module from base to collector, emitter and substrate grounded.
+def stage_admittance(parameters, frequency, ports=2):
+    """Y of the module with the substrate grounded, from base to collector with the emitter
+    grounded (ports=2), or between base, collector and emitter (ports=3).
 
-    The nodes are b, c, bi and the emitter. bi is removed by its Schur complement.
+    The nodes are b, c, e and bi, and bi is removed by its Schur complement.
     """
     p = parameters
     omega = 2j * np.pi * np.asarray(frequency, dtype=float)
     gm = p["gm"] / (1 + omega * p["tau"])
-    inner = 1 / p["rb"] + p["gpi"] + omega * (p["cpi"] + p["cbci"])
-    y = np.empty((len(omega), 2, 2), dtype=complex)
-    # b and c as seen with bi still in the matrix
-    y_bb = 1 / p["rb"] + omega * p["cbcx"]
-    y_bc = -omega * p["cbcx"]
-    y_cc = p["go"] + omega * (p["cbci"] + p["cbcx"] + p["ccs"])
-    y_b_bi = -1 / p["rb"]
-    y_c_bi = gm - omega * p["cbci"]
-    y_bi_c = -omega * p["cbci"]
-    y[:, 0, 0] = y_bb - y_b_bi * y_b_bi / inner
-    y[:, 0, 1] = y_bc - y_b_bi * y_bi_c / inner
-    y[:, 1, 0] = y_bc - y_c_bi * y_b_bi / inner
-    y[:, 1, 1] = y_cc - y_c_bi * y_bi_c / inner
-    return y
+    y = np.zeros((len(omega), 4, 4), dtype=complex)
+    b, c, e, bi = range(4)
+
+    def branch(first, second, admittance):
+        y[:, first, first] += admittance
+        y[:, second, second] += admittance
+        y[:, first, second] -= admittance
+        y[:, second, first] -= admittance
+
+    branch(b, bi, np.full(len(omega), 1 / p["rb"]))
+    branch(bi, e, p["gpi"] + omega * p["cpi"])
+    branch(bi, c, omega * p["cbci"])
+    branch(b, c, omega * p["cbcx"])
+    branch(c, e, np.full(len(omega), p["go"]))
+    y[:, c, c] += omega * p["ccs"] / (1 + omega * p["ccs"] * p["rsub"])
+    # gm vbe leaves c and enters e
+    y[:, c, bi] += gm
+    y[:, c, e] -= gm
+    y[:, e, bi] -= gm
+    y[:, e, e] += gm
+
+    outer = y[:, :3, :3] - y[:, :3, 3:] @ y[:, 3:, :3] / y[:, 3:, 3:]
+    if ports == 3:
+        return outer
+    if ports == 2:
+        return outer[:, :2, :2]
+    raise ValueError(f"a stage has 2 or 3 ports, not {ports}")
 
 
 def s_to_admittance(s, reference=PORT_RESISTANCE):
-    unit = np.eye(2)
+    unit = np.eye(s.shape[-1])
     return (unit - s) @ np.linalg.inv(unit + s) / reference
 
 
 def admittance_to_s(y, reference=PORT_RESISTANCE):
-    unit = np.eye(2)
+    unit = np.eye(y.shape[-1])
     normalised = reference * y
     return (unit - normalised) @ np.linalg.inv(unit + normalised)
 
 
 def initial_parameters(frequency, y):
-    """A start for the fit from the lowest and highest points."""
+    """A start for the fit from the lowest and highest points of base and collector."""
+    y = y[:, :2, :2]
     omega = 2 * np.pi * frequency
     low, high = 0, len(frequency) - 1
     cbc = max(-y[low, 0, 1].imag / omega[low], 1e-16)
@@ -188,12 +212,12 @@ def initial_parameters(frequency, y):
     return {
         "rb": rb, "gpi": gpi, "cpi": input_capacitance, "cbci": 0.6 * cbc, "cbcx": 0.4 * cbc,
         "gm": gm, "tau": 0.2e-12, "go": max(y[low, 1, 1].real, 1e-7),
-        "ccs": max(y[low, 1, 1].imag / omega[low] - cbc, 1e-16),
+        "ccs": max(y[low, 1, 1].imag / omega[low] - cbc, 1e-16), "rsub": 100.0,
     }
 
 
 def fit_stage(frequency, y):
-    """Linear parameters of one stage from its Y-parameters, by least squares.
+    """Linear parameters of one stage from its 2-port or 3-port Y-parameters, by least squares.
 
     Each point of each element is weighted by its own size plus a tenth of the element's
     RMS over the sweep, so that the small y12 counts as much as y21 and no element is
@@ -204,45 +228,55 @@ def fit_stage(frequency, y):
         raise MeasurementError(f"{len(frequency)} points are too few to fit {len(LINEAR)} parameters")
     if not np.all(np.isfinite(y)):
         raise MeasurementError("the stage's Y-parameters hold a value that is not finite")
+    ports = y.shape[-1]
     floor = 0.1 * np.sqrt(np.mean(np.abs(y) ** 2, axis=0))
     weight = 1 / (np.abs(y) + floor)
     start = initial_parameters(frequency, y)
 
     def residual(logarithms):
         parameters = dict(zip(LINEAR, np.exp(logarithms)))
-        error = (stage_admittance(parameters, frequency) - y) * weight
+        error = (stage_admittance(parameters, frequency, ports) - y) * weight
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
     solution = least_squares(residual, np.log([start[name] for name in LINEAR]), method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
     if not solution.success:
         raise MeasurementError(f"the stage fit did not converge: {solution.message}")
     parameters = dict(zip(LINEAR, np.exp(solution.x)))
-    error = np.abs(stage_admittance(parameters, frequency) - y) * weight
+    error = np.abs(stage_admittance(parameters, frequency, ports) - y) * weight
     parameters["fit_error"] = float(np.max(error))
     return parameters
 
 
-def read_stage_sweep(path):
-    """Frequencies and Y-matrices of the three stages from the 6-port run.
+def ports_of(table, count, origin):
+    """Frequencies and S-matrices of a count-port run, from wrdata's columns.
 
     wrdata writes each complex S-parameter as its frequency, real part and imaginary
-    part, in the order S11, S12, S21, S22 of Q1, then of Q2 and Q3.
+    part, row by row.
     """
-    table = read_columns(path)
-    if table.shape[1] != 36:
-        raise MeasurementError(f"{path}: {table.shape[1]} columns, not the 12 complex S-parameters of three stages")
+    if table.shape[1] != 3 * count * count:
+        raise MeasurementError(f"{origin}: {table.shape[1]} columns, not the {count * count} complex S-parameters of a {count}-port")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequencies do not rise")
-    sweeps = {}
-    for index, stage in enumerate(STAGES):
-        s = np.empty((len(frequency), 2, 2), dtype=complex)
-        for position, (row, column) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
-            first = 3 * (4 * index + position)
-            if not np.allclose(table[:, first], frequency, rtol=1e-9, atol=0):
-                raise MeasurementError(f"{path}: column {first + 1} is not the frequency")
-            s[:, row, column] = table[:, first + 1] + 1j * table[:, first + 2]
-        sweeps[stage] = (frequency, s)
+        raise MeasurementError(f"{origin}: frequencies do not rise")
+    s = np.empty((len(frequency), count, count), dtype=complex)
+    for position in range(count * count):
+        first = 3 * position
+        if not np.allclose(table[:, first], frequency, rtol=1e-9, atol=0):
+            raise MeasurementError(f"{origin}: column {first + 1} is not the frequency")
+        s[:, position // count, position % count] = table[:, first + 1] + 1j * table[:, first + 2]
+    return frequency, s
+
+
+def read_stage_sweep(path, common_base_path):
+    """Each stage's frequencies and S-matrix: Q1 and Q2 as 2-ports from base to collector,
+    one after the other in one file, and Q3 as a 3-port of base, collector and emitter."""
+    table = read_columns(path)
+    if table.shape[1] != 24:
+        raise MeasurementError(f"{path}: {table.shape[1]} columns, not the 8 complex S-parameters of two stages")
+    sweeps = {stage: ports_of(table[:, 12 * index:12 * (index + 1)], 2, path) for index, stage in enumerate(("q1", "q2"))}
+    sweeps["q3"] = ports_of(read_columns(common_base_path), 3, common_base_path)
+    if len(sweeps["q3"][0]) != len(sweeps["q1"][0]) or not np.allclose(sweeps["q3"][0], sweeps["q1"][0], rtol=1e-9, atol=0):
+        raise MeasurementError(f"{common_base_path}: frequencies differ from those of {path}")
     return sweeps
 
 
@@ -408,17 +442,19 @@ def worst(values, key=abs):
 def bias_command(folder, netlist):
     bias = printed_values(folder / "model_bias.log", BIAS_NAMES)
     write_stage_bias(folder / "stage_bias.param", bias)
-    totals = net_capacitance(netlist)
-    write_net_capacitance(folder / "model_nets.param", totals)
-    for net, value in totals.items():
-        print(f"model_fit: extracted wiring at {net}: {value * 1e15:.2f} fF", file=sys.stderr)
+    ground, coupling = net_capacitance(netlist)
+    write_wiring(folder / "model_wiring.spice", ground, coupling)
+    for net, value in ground.items():
+        print(f"model_fit: extracted wiring from {net} to ground: {value * 1e15:.2f} fF", file=sys.stderr)
+    for (first, second), value in sorted(coupling.items()):
+        print(f"model_fit: extracted wiring from {first} to {second}: {value * 1e15:.2f} fF", file=sys.stderr)
     return {}
 
 
 def fit_command(folder, corner, twotone):
     bias = printed_values(folder / "model_bias.log", BIAS_NAMES)
     currents = printed_values(folder / "model_stages.log", STAGE_CURRENTS)
-    sweeps = read_stage_sweep(folder / "stages_sp.dat")
+    sweeps = read_stage_sweep(folder / "stages_sp.dat", folder / "stages_sp_q3.dat")
     records = []
     if twotone:
         per_run = [stage_tone_phasors(folder / name, len(STAGES)) for name in twotone]
@@ -501,7 +537,7 @@ def model_intercept(paths):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    biasing = commands.add_parser("bias", help="stage_bias.param from model_bias.log, model_nets.param from the extracted netlist")
+    biasing = commands.add_parser("bias", help="stage_bias.param from model_bias.log, model_wiring.spice from the extracted netlist")
     biasing.add_argument("netlist", help="the extracted core")
     fitting = commands.add_parser("fit", help="stage_models.param from the stage benches")
     fitting.add_argument("--corner", default="unnamed", help="corner named in the parameter file")

@@ -11,13 +11,13 @@ from conftest import ROOT, figures
 from rfmeasure import MeasurementError
 from rfmeasure.model_fit import (
     LINEAR, STAGE_TONES, STAGES, WIRED_NETS, admittance_to_s, base_drive, fit_cubic, fit_stage, net_capacitance,
-    printed_values, read_stage_sweep, s_to_admittance, stage_admittance, stage_im3_slope, stage_tone_phasors, worst,
-    write_stage_models,
+    ports_of, printed_values, read_stage_sweep, s_to_admittance, stage_admittance, stage_im3_slope, stage_tone_phasors, worst,
+    write_stage_models, write_wiring,
 )
 
 KNOWN = {
     "rb": 9.0, "gpi": 1.0e-4, "cpi": 45e-15, "cbci": 11e-15, "cbcx": 7e-15,
-    "gm": 0.073, "tau": 0.19e-12, "go": 1.5e-5, "ccs": 8e-15,
+    "gm": 0.073, "tau": 0.19e-12, "go": 1.5e-5, "ccs": 8e-15, "rsub": 40.0,
     "g3": -0.8, "ic": 2.7e-3, "ib": 3.5e-6,
 }
 SWEEP = np.logspace(9, np.log10(120e9), 42)
@@ -51,16 +51,19 @@ def fit_command(folder, *arguments):
     return subprocess.run([sys.executable, "-m", "rfmeasure.model_fit", *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
-def write_sweep(path, sweeps):
-    """A 6-port run's S columns as wrdata writes them, from the Y-matrix of each stage."""
-    columns = []
-    for stage in STAGES:
-        frequency, y = sweeps[stage]
+def write_sweep(folder, sweeps):
+    """The stage runs' S columns as wrdata writes them: Q1 and Q2 as 2-ports in one file, Q3 as a 3-port."""
+    def columns(frequency, y):
         s = admittance_to_s(y)
-        for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
-            columns += [frequency, s[:, row, column].real, s[:, row, column].imag]
-    np.savetxt(path, np.column_stack(columns))
-    return path
+        found = []
+        for row in range(s.shape[-1]):
+            for column in range(s.shape[-1]):
+                found += [frequency, s[:, row, column].real, s[:, row, column].imag]
+        return found
+
+    np.savetxt(folder / "stages_sp.dat", np.column_stack(columns(*sweeps["q1"]) + columns(*sweeps["q2"])))
+    np.savetxt(folder / "stages_sp_q3.dat", np.column_stack(columns(*sweeps["q3"])))
+    return folder / "stages_sp.dat", folder / "stages_sp_q3.dat"
 
 
 def module_deck(analysis, body):
@@ -84,16 +87,23 @@ def compiled(tmp_path_factory):
 
 
 def test_synthetic_stage_is_recovered():
-    fitted = fit_stage(SWEEP, stage_admittance(KNOWN, SWEEP))
-    for name in LINEAR:
-        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-4), name
-    assert fitted["fit_error"] < 1e-6
+    for ports in (2, 3):
+        fitted = fit_stage(SWEEP, stage_admittance(KNOWN, SWEEP, ports))
+        for name in LINEAR:
+            assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-4), (ports, name)
+        assert fitted["fit_error"] < 1e-6
 
 
-def test_stage_sweep_round_trips_through_its_file(tmp_path):
+def test_common_emitter_stage_is_the_three_port_with_its_emitter_grounded():
+    assert np.allclose(stage_admittance(KNOWN, SWEEP, 2), stage_admittance(KNOWN, SWEEP, 3)[:, :2, :2])
+    with pytest.raises(ValueError):
+        stage_admittance(KNOWN, SWEEP, 4)
+
+
+def test_stage_sweep_round_trips_through_its_files(tmp_path):
     other = dict(KNOWN, rb=15.0, gm=0.047)
-    sweeps = {"q1": (SWEEP, stage_admittance(KNOWN, SWEEP)), "q2": (SWEEP, stage_admittance(other, SWEEP)), "q3": (SWEEP, stage_admittance(KNOWN, SWEEP))}
-    found = read_stage_sweep(write_sweep(tmp_path / "stages_sp.dat", sweeps))
+    sweeps = {"q1": (SWEEP, stage_admittance(KNOWN, SWEEP)), "q2": (SWEEP, stage_admittance(other, SWEEP)), "q3": (SWEEP, stage_admittance(KNOWN, SWEEP, 3))}
+    found = read_stage_sweep(*write_sweep(tmp_path, sweeps))
     for stage in STAGES:
         assert np.allclose(s_to_admittance(found[stage][1]), sweeps[stage][1], rtol=1e-6)
 
@@ -103,17 +113,15 @@ def test_compiled_module_has_its_parameters(compiled):
     write_stage_models(compiled / "stage_models.param", {stage: KNOWN for stage in STAGES}, "test")
     body = """vport1 b 0 dc 0 ac 1 portnum 1 z0 50
 vport2 c 0 dc 0 ac 0 portnum 2 z0 50
-nq c b 0 0 q1_stage
+vport3 e 0 dc 0 ac 0 portnum 3 z0 50
+nq c b e 0 q3_stage
 .csparam Rbase=50"""
-    (compiled / "sweep.sp").write_text(module_deck("sp dec 20 1g 120g\nwrdata sweep.dat S_1_1 S_1_2 S_2_1 S_2_2", body))
+    vectors = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+    (compiled / "sweep.sp").write_text(module_deck(f"sp dec 20 1g 120g\nwrdata sweep.dat {vectors}", body))
     run_tool(["ngspice", "-b", "sweep.sp"], compiled)
-    table = np.loadtxt(compiled / "sweep.dat")
-    frequency = table[:, 0]
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    for position, (row, column) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
-        s[:, row, column] = table[:, 3 * position + 1] + 1j * table[:, 3 * position + 2]
+    frequency, s = ports_of(np.loadtxt(compiled / "sweep.dat"), 3, "sweep.dat")
     y = s_to_admittance(s)
-    assert np.allclose(y, stage_admittance(KNOWN, frequency), rtol=1e-6, atol=1e-9)
+    assert np.allclose(y, stage_admittance(KNOWN, frequency, 3), rtol=1e-6, atol=1e-9)
     fitted = fit_stage(frequency, y)
     for name in LINEAR:
         assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-3), name
@@ -173,7 +181,7 @@ def kit_stages(tmp_path_factory):
 
 def test_kit_stages_round_trip_through_the_module(kit_stages, compiled):
     """Each stage fitted from the kit's devices and simulated as the module must give the kit's Y back."""
-    sweeps = read_stage_sweep(kit_stages / "stages_sp.dat")
+    sweeps = read_stage_sweep(kit_stages / "stages_sp.dat", kit_stages / "stages_sp_q3.dat")
     currents = printed_values(kit_stages / "model_stages.log", ("ic_1", "ib_1"))
     assert currents["ic_1"] == pytest.approx(2.72e-3, rel=0.02)
     stages = {}
@@ -183,13 +191,23 @@ def test_kit_stages_round_trip_through_the_module(kit_stages, compiled):
         assert stages[stage]["fit_error"] < 0.1, stage
     write_stage_models(compiled / "stage_models.param", stages, "tt")
 
-    body = "\n".join(f"vport{2 * index + 1} b{index} 0 dc 0 ac 1 portnum {2 * index + 1} z0 50\n"
-                     f"vport{2 * index + 2} c{index} 0 dc 0 ac 0 portnum {2 * index + 2} z0 50\n"
-                     f"nq{index} c{index} b{index} 0 0 {stage}_stage" for index, stage in enumerate(STAGES))
-    vectors = " ".join(f"S_{2 * index + row}_{2 * index + column}" for index in range(3) for row, column in ((1, 1), (1, 2), (2, 1), (2, 2)))
-    (compiled / "kit_module.sp").write_text(module_deck(f"sp dec 20 1g 120g\nwrdata module_sp.dat {vectors}", body + "\n.csparam Rbase=50"))
+    body = """vport1 b1 0 dc 0 ac 1 portnum 1 z0 50
+vport2 c1 0 dc 0 ac 0 portnum 2 z0 50
+nq1 c1 b1 0 0 q1_stage
+vport3 b2 0 dc 0 ac 0 portnum 3 z0 50
+vport4 c2 0 dc 0 ac 0 portnum 4 z0 50
+nq2 c2 b2 0 0 q2_stage
+vport5 b3 0 dc 0 ac 0 portnum 5 z0 50
+vport6 c3 0 dc 0 ac 0 portnum 6 z0 50
+vport7 e3 0 dc 0 ac 0 portnum 7 z0 50
+nq3 c3 b3 e3 0 q3_stage
+.csparam Rbase=50"""
+    two_ports = " ".join(f"S_{first + row}_{first + column}" for first in (1, 3) for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    three_port = " ".join(f"S_{row}_{column}" for row in (5, 6, 7) for column in (5, 6, 7))
+    analysis = f"sp dec 20 1g 120g\nwrdata module_sp.dat {two_ports}\nwrdata module_sp_q3.dat {three_port}"
+    (compiled / "kit_module.sp").write_text(module_deck(analysis, body))
     run_tool(["ngspice", "-b", "kit_module.sp"], compiled)
-    module = read_stage_sweep(compiled / "module_sp.dat")
+    module = read_stage_sweep(compiled / "module_sp.dat", compiled / "module_sp_q3.dat")
     for stage in STAGES:
         kit = s_to_admittance(sweeps[stage][1])
         ours = s_to_admittance(module[stage][1])
@@ -221,12 +239,18 @@ Cw11 vdd vss 100e-15
 def test_net_capacitance_sums_every_capacitor_at_a_net(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(WIRING)
-    totals = net_capacitance(path)
-    assert set(totals) == set(WIRED_NETS)
-    assert totals["in"] == pytest.approx(21.5e-15)
-    assert totals["fb"] == pytest.approx(5.5e-15)
-    assert totals["s"] == pytest.approx(17e-15)
-    assert totals["y"] == pytest.approx(15e-15)
+    ground, coupling = net_capacitance(path)
+    assert set(ground) == set(WIRED_NETS)
+    assert ground["in"] == pytest.approx(20e-15)
+    assert ground["fb"] == pytest.approx(4e-15)
+    assert ground["s"] == pytest.approx(15e-15)
+    assert coupling == {("fb", "in"): pytest.approx(1.5e-15), ("s", "y"): pytest.approx(2e-15)}
+
+    write_wiring(tmp_path / "wiring.spice", ground, coupling)
+    lines = (tmp_path / "wiring.spice").read_text().splitlines()
+    assert lines[1] == ".subckt lna60_wiring in fb x y xs s o base2 base3"
+    assert "ccouple_fb_in fb in 1.500000e-15" in lines
+    assert "cground_base3 base3 0 5.400000e-14" in lines
 
 
 @pytest.mark.parametrize("change, message", [
@@ -264,21 +288,25 @@ def test_missing_or_garbled_printed_value_fails(tmp_path):
 
 
 def test_garbled_stage_sweep_fails(tmp_path, cases):
-    sweeps = {stage: (SWEEP, stage_admittance(KNOWN, SWEEP)) for stage in STAGES}
-    table = np.loadtxt(write_sweep(tmp_path / "stages_sp.dat", sweeps))
-    np.savetxt(tmp_path / "narrow.dat", table[:, :33])
-    with pytest.raises(MeasurementError, match="33 columns"):
-        read_stage_sweep(tmp_path / "narrow.dat")
+    sweeps = {"q1": (SWEEP, stage_admittance(KNOWN, SWEEP)), "q2": (SWEEP, stage_admittance(KNOWN, SWEEP)), "q3": (SWEEP, stage_admittance(KNOWN, SWEEP, 3))}
+    two_ports, three_port = write_sweep(tmp_path, sweeps)
+    table = np.loadtxt(two_ports)
+    np.savetxt(tmp_path / "narrow.dat", table[:, :21])
+    with pytest.raises(MeasurementError, match="21 columns"):
+        read_stage_sweep(tmp_path / "narrow.dat", three_port)
     shifted = table.copy()
     shifted[:, 15] *= 1.1
     np.savetxt(tmp_path / "shifted.dat", shifted)
     with pytest.raises(MeasurementError, match="is not the frequency"):
-        read_stage_sweep(tmp_path / "shifted.dat")
+        read_stage_sweep(tmp_path / "shifted.dat", three_port)
+    np.savetxt(tmp_path / "short_q3.dat", np.loadtxt(three_port)[:-1])
+    with pytest.raises(MeasurementError, match="frequencies differ"):
+        read_stage_sweep(two_ports, tmp_path / "short_q3.dat")
     shutil.copy(cases / "garbled_noise.dat", tmp_path / "garbled.dat")
     with pytest.raises(MeasurementError):
-        read_stage_sweep(tmp_path / "garbled.dat")
+        read_stage_sweep(tmp_path / "garbled.dat", three_port)
     with pytest.raises(MeasurementError, match="no such file"):
-        read_stage_sweep(tmp_path / "absent.dat")
+        read_stage_sweep(two_ports, tmp_path / "absent.dat")
 
 
 def test_short_stage_record_fails(tone_records, compiled, tmp_path):
