@@ -38,6 +38,10 @@ DEFAULT_MINUTES = 30
 # (the model bench runs the transistors' two tones at tt alone)
 OTHER_CORNER = {"model": "ss_hot"}
 
+# Benches whose run may cost more at a cold corner, where an operating point goes through gmin
+# stepping: also measured with mismatch there, and every run counted at the largest
+COLD_CORNERS = {"decisions": ("ss_cold", "ff_cold")}
+
 
 class CostError(Exception):
     pass
@@ -225,7 +229,16 @@ def measure(work, reference):
             seconds, own = per_run(config, name, out, log, timer, sampled)
             if own is not None:
                 base = own if base is None else max(base, own)
-            if name in OTHER_CORNER:
+            if name in COLD_CORNERS:
+                measured_corners = ["tt"]
+                for corner in COLD_CORNERS[name]:
+                    cold, _ = per_run(config, name, Path(f"{out}_{corner}"), Path(f"{log}.{corner}"), timer, sampled, corner)
+                    print(f"ci_cost: {name} at {corner}: {cold:.1f} s a run", file=sys.stderr)
+                    if cold > seconds:
+                        seconds, measured_corners = cold, [corner]
+                item = f"{name}, at the dearest of tt, {' and '.join(COLD_CORNERS[name])} ({measured_corners[0]})"
+                entries.append(("bench", item, Path(config).stem, seconds, at_tt + elsewhere, how, minutes))
+            elif name in OTHER_CORNER:
                 other = OTHER_CORNER[name]
                 entries.append(("bench", f"{name} at tt", Path(config).stem, seconds, at_tt, how, minutes))
                 seconds, _ = per_run(config, name, Path(f"{out}_{other}"), Path(f"{log}.{other}"), timer, sampled, other)
@@ -258,6 +271,7 @@ def table(entries, reference, commit, date):
         "so signoff's own work for the invocation is counted apart. "
         "For every other bench the whole invocation is counted, which overstates its run by that work (a few seconds). "
         f"A bench whose run differs by corner by design ({', '.join(OTHER_CORNER)}) is also run at one other corner, which stands for the rest. "
+        f"A bench whose operating point may cost more at a cold corner ({', '.join(COLD_CORNERS)}) is also run with mismatch there, and all its runs are counted at the dearest. "
         "Every mismatch sample is counted at the cost of those two samples. "
         "The package installs of `.ci/run`, the planted faults' copies of the project and the datasheet step are not measured.",
         "",
