@@ -79,13 +79,15 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * fault currents at the leg outputs, one case in each test
-* The sources follow test_en, so a sink never pulls an unbiased sense diode below ground.
+* The sources follow test_en, so a sink never pulls an unbiased sense diode below ground. They
+* sit above the test switch, which is a cascode in test mode, so a fault moves the leg's drain
+* as a wrong leg would.
 vcase1 case1 0 pwl(0 0 {tfirst+tcase-50n} 0 {tfirst+tcase-49n} 0.35 {tfirst+2*tcase-50n} 0.35 {tfirst+2*tcase-49n} -0.35 {tfirst+3*tcase-50n} -0.35 {tfirst+3*tcase-49n} 0)
 vcase2 case2 0 pwl(0 0 {tfirst+3*tcase-50n} 0 {tfirst+3*tcase-49n} 0.35 {tfirst+4*tcase-50n} 0.35 {tfirst+4*tcase-49n} -0.35 {tfirst+5*tcase-50n} -0.35 {tfirst+5*tcase-49n} 0)
 vcase3 case3 0 pwl(0 0 {tfirst+5*tcase-50n} 0 {tfirst+5*tcase-49n} 0.35 {tfirst+6*tcase-50n} 0.35 {tfirst+6*tcase-49n} -0.35)
-bfault1 tst1 vss i={-inom1}*v(case1)*v(test_en)/{vdd}
-bfault2 tst2 vss i={-inom2}*v(case2)*v(test_en)/{vdd}
-bfault3 tst3 vss i={-inom3}*v(case3)*v(test_en)/{vdd}
+bfault1 xbias.leg1 vss i={-inom1}*v(case1)*v(test_en)/{vdd}
+bfault2 xbias.leg2 vss i={-inom2}*v(case2)*v(test_en)/{vdd}
+bfault3 xbias.leg3 vss i={-inom3}*v(case3)*v(test_en)/{vdd}
 
 * Solver tolerance for this deck only: the figures are comparator decisions and margins of
 * tens of mV, and reltol=1e-3 cuts the CPU time of the session by about 40%.

@@ -38,9 +38,13 @@ xleg3 leg3 gate3 vdd vdd sg13_lv_pmos w=784u l=2u ng=49     ; 0.223 mA, 49 finge
 xnormal1 ref1 test_en leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.27 mA
 xnormal2 ref2 test_en leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.29 mA
 xnormal3 ref3 test_en leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.22 mA
-xtest1 tst1 testb leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
-xtest2 tst2 testb leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
-xtest3 tst3 testb leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same drop as the normal switch
+* The test switches' gates sit on testbias, about 0.3 V in test mode, so each switch runs in
+* saturation as a cascode and holds its leg's drain near the normal-mode one (the reference's
+* collector) instead of at the sense diode's VGS. A fully-on switch left the legs 2.7 to 3.6%
+* stronger in test mode at 1.08 V and -20 C.
+xtest1 tst1 testbias leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; leg1 within 30 mV of ref1 at ss_cold
+xtest2 tst2 testbias leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same device
+xtest3 tst3 testbias leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; same device
 
 * comparator current, on in test mode only
 xsinkc enable iref vss vss sg13_lv_nmos w=10u l=4u ng=5     ; 1:1 with the reference diode
@@ -50,6 +54,12 @@ xpupc gatec pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-dow
 xpuptest gatec test_en vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd outside test mode
 xlegc legc gatec vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 45 uA, ten of the diode's eleven fingers
 xtestc icmp testb legc vdd sg13_lv_pmos w=20u l=0.13u ng=2     ; a sixth of the test switch, same drop
+
+* test switch gate bias, on in test mode only
+* testb is at vss in test mode, so testbias sits at the copy's current times the rppd, and it
+* follows testb up to vdd outside test mode, where the copy is off.
+xtestsource testbias gatec vdd vdd sg13_lv_pmos w=32u l=2u ng=2     ; 9.1 uA, two of the diode's eleven fingers
+xtestbias testbias testb vss rppd w=0.5u l=62u     ; 34 kohm, drawn as eight segments
 
 * idle clamps
 * Outside test mode the sense diodes and the comparator's diode carry no current, so their

@@ -12,36 +12,49 @@ xinvhi sel_hib sel_hi vdd vss sg13g2_inv_1     ; two gates of load
 xsdiode1 tst1 tst1 vss vss sg13_lv_nmos w=59u l=8u ng=59     ; 0.268 mA, 59 fingers
 xsdiode2 tst2 tst2 vss vss sg13_lv_nmos w=64u l=8u ng=64     ; 0.291 mA, 64 fingers
 xsdiode3 tst3 tst3 vss vss sg13_lv_nmos w=49u l=8u ng=49     ; 0.223 mA, 49 fingers
-xsmirror1 sense1 tst1 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
-xsmirror2 sense2 tst2 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
-xsmirror3 sense3 tst3 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
+xsmirror1 sink1 tst1 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
+xsmirror2 sink2 tst2 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
+xsmirror3 sink3 tst3 vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 80 um2 for matching
 
-* sense resistors, five units each
-xr1a vdd r1a vss rppd w=2u l=5.9u     ; 800 ohm unit, wide for matching
-xr1b r1a r1b vss rppd w=2u l=5.9u     ; same unit
-xr1c r1b r1c vss rppd w=2u l=5.9u     ; same unit
-xr1d r1c r1d vss rppd w=2u l=5.9u     ; same unit
-xr1e r1d sense1 vss rppd w=2u l=5.9u     ; same unit
-xr2a vdd r2a vss rppd w=2u l=5.9u     ; same unit
-xr2b r2a r2b vss rppd w=2u l=5.9u     ; same unit
-xr2c r2b r2c vss rppd w=2u l=5.9u     ; same unit
-xr2d r2c r2d vss rppd w=2u l=5.9u     ; same unit
-xr2e r2d sense2 vss rppd w=2u l=5.9u     ; same unit
-xr3a vdd r3a vss rppd w=2u l=5.9u     ; same unit
-xr3b r3a r3b vss rppd w=2u l=5.9u     ; same unit
-xr3c r3b r3c vss rppd w=2u l=5.9u     ; same unit
-xr3d r3c r3d vss rppd w=2u l=5.9u     ; same unit
-xr3e r3d sense3 vss rppd w=2u l=5.9u     ; same unit
+* sense resistors, five units to the tap and three more to the mirror
+* The three units under each tap bring the mirror's drain down near its diode's VGS. With the
+* drain at the tap the mirror read 1.6% high at ss_cold and 2.3% at tt.
+xr1a vdd r1a vss rppd w=2u l=6.545u     ; 880 ohm unit, wide for matching, 200 mV across five at 45.4 uA
+xr1b r1a r1b vss rppd w=2u l=6.545u     ; same unit
+xr1c r1b r1c vss rppd w=2u l=6.545u     ; same unit
+xr1d r1c r1d vss rppd w=2u l=6.545u     ; same unit
+xr1e r1d sense1 vss rppd w=2u l=6.545u     ; same unit
+xr1f sense1 r1f vss rppd w=2u l=6.545u     ; same unit
+xr1g r1f r1g vss rppd w=2u l=6.545u     ; same unit
+xr1h r1g sink1 vss rppd w=2u l=6.545u     ; same unit
+xr2a vdd r2a vss rppd w=2u l=6.545u     ; same unit
+xr2b r2a r2b vss rppd w=2u l=6.545u     ; same unit
+xr2c r2b r2c vss rppd w=2u l=6.545u     ; same unit
+xr2d r2c r2d vss rppd w=2u l=6.545u     ; same unit
+xr2e r2d sense2 vss rppd w=2u l=6.545u     ; same unit
+xr2f sense2 r2f vss rppd w=2u l=6.545u     ; same unit
+xr2g r2f r2g vss rppd w=2u l=6.545u     ; same unit
+xr2h r2g sink2 vss rppd w=2u l=6.545u     ; same unit
+xr3a vdd r3a vss rppd w=2u l=6.545u     ; same unit
+xr3b r3a r3b vss rppd w=2u l=6.545u     ; same unit
+xr3c r3b r3c vss rppd w=2u l=6.545u     ; same unit
+xr3d r3c r3d vss rppd w=2u l=6.545u     ; same unit
+xr3e r3d sense3 vss rppd w=2u l=6.545u     ; same unit
+xr3f sense3 r3f vss rppd w=2u l=6.545u     ; same unit
+xr3g r3f r3g vss rppd w=2u l=6.545u     ; same unit
+xr3h r3g sink3 vss rppd w=2u l=6.545u     ; same unit
 
-* edge divider, 0.8 at four units and 1.2 at six
+* edge divider, 0.8 at four units and 1.2 at six, its mirror eight down like the sense mirrors
 xcdiode icmp icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, same density as the sense diodes
-xcmirror edge_hi icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 1:1
-xda vdd da vss rppd w=2u l=5.9u     ; same unit
-xdb da db vss rppd w=2u l=5.9u     ; same unit
-xdc db dc vss rppd w=2u l=5.9u     ; same unit
-xdd dc edge_lo vss rppd w=2u l=5.9u     ; same unit
-xde edge_lo de vss rppd w=2u l=5.9u     ; same unit
-xdf de edge_hi vss rppd w=2u l=5.9u     ; same unit
+xcmirror sinkc icmp vss vss sg13_lv_nmos w=10u l=8u ng=10     ; 45 uA, 1:1
+xda vdd da vss rppd w=2u l=6.545u     ; same unit
+xdb da db vss rppd w=2u l=6.545u     ; same unit
+xdc db dc vss rppd w=2u l=6.545u     ; same unit
+xdd dc edge_lo vss rppd w=2u l=6.545u     ; same unit
+xde edge_lo de vss rppd w=2u l=6.545u     ; same unit
+xdf de edge_hi vss rppd w=2u l=6.545u     ; same unit
+xdg edge_hi dg vss rppd w=2u l=6.545u     ; same unit
+xdh dg sinkc vss rppd w=2u l=6.545u     ; same unit
 
 * input muxes
 xtgn1 sense1 sel0 plus vss sg13_lv_nmos w=1u l=0.13u     ; minimum, drives a gate only

@@ -32,6 +32,7 @@ xwt1 tst1 vss cparasitic c=20f
 xwt2 tst2 vss cparasitic c=20f
 xwt3 tst3 vss cparasitic c=20f
 xwc icmp vss cparasitic c=20f
+xwtb testbias vss cparasitic c=10f
 .ends bias_wires
 
 .subckt window_comparator_wires vdd vss test_en sel0 sel1 sel2 sel_hi tst1 tst2 tst3 icmp cmp
@@ -41,4 +42,8 @@ xws3 sense3 vss cparasitic c=10f
 xwlo edge_lo vss cparasitic c=10f
 xwhi edge_hi vss cparasitic c=10f
 xwicmp icmp vss cparasitic c=10f
+xwk1 sink1 vss cparasitic c=5f
+xwk2 sink2 vss cparasitic c=5f
+xwk3 sink3 vss cparasitic c=5f
+xwkc sinkc vss cparasitic c=5f
 .ends window_comparator_wires

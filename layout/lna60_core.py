@@ -23,6 +23,9 @@ STDCELL_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.g
 SUPPLIES = ("vdd", "vss")
 WIDTH = 310.5
 
+# sense and divider unit, 880 ohm at tt
+UNIT = 6.545
+
 # The RF devices and their bias sit this far above the ground bus, leaving room for the bypass block.
 LIFT = 28.0
 
@@ -152,10 +155,21 @@ def inverter(sheet, cell, x, y, source, output):
 
 
 def resistor(sheet, x, y, upper, lower):
-    sheet.pcell("rppd", {"w": "2u", "l": "5.9u"}, x, y)
-    sheet.rect("Via1", x + 0.405, y + 6.085, x + 0.595, y + 6.275)
+    sheet.pcell("rppd", {"w": "2u", "l": f"{UNIT:.6g}u"}, x, y)
+    sheet.rect("Via1", x + 0.405, y + UNIT + 0.185, x + 0.595, y + UNIT + 0.375)
     sheet.rect("Via1", x + 1.405, y - 0.375, x + 1.595, y - 0.185)
-    return Part([(upper, x + 0.5, y + 6.18), (lower, x + 1.5, y - 0.28)], x + 2.2, y + 6.51)
+    return Part([(upper, x + 0.5, y + UNIT + 0.28), (lower, x + 1.5, y - 0.28)], x + 2.2, y + UNIT + 0.61)
+
+
+def folded(sheet, x, y, upper, lower, length, segments):
+    """A narrow rppd of the given length as a chain of segments, both ends at the top."""
+    first, last = rppd_chain(sheet, x, y, 0.5, length, segments, 1.5)
+    pins = []
+    for net, box in ((upper, first), (lower, last)):
+        centre = (box[0] + box[2]) / 2
+        sheet.rect("Via1", centre - 0.095, box[1] + 0.055, centre + 0.095, box[1] + 0.245)
+        pins.append((net, centre, box[1] + 0.15))
+    return Part(pins, x + 1.5 * (segments - 1) + 0.5, last[3])
 
 
 def alternate(outer, inner, fingers):
@@ -288,6 +302,9 @@ class Column:
             elif device[0] == "inv":
                 part = inverter(sheet, self.inverter_cell, x, y + 0.5, device[1], device[2])
                 x = part.right
+            elif device[0] == "chain":
+                part = folded(sheet, x, active, *device[1:])
+                x = part.right + 0.8
             else:
                 part = resistor(sheet, x, active, device[1], device[2])
                 x = part.right + 0.8
@@ -348,7 +365,7 @@ def dealt(count, chosen, special, other):
 
 
 def sense_rows(stage, layout):
-    diode, mirror = f"tst{stage}", f"sense{stage}"
+    diode, mirror = f"tst{stage}", f"sink{stage}"
     rows = []
     for fingers, chosen in layout:
         odd = (fingers + 1) // 2
@@ -375,6 +392,14 @@ def resistor_array():
         used[name] += 1
     units.append(("res", "vss", "vss"))
     assert all(used[name] == len(chain) - 1 for name, chain in strings.items())
+
+    # Units under the taps only set the mirrors' drains, so they sit outside the matched array.
+    for chain in (["edge_hi", "dg", "sinkc"], ["sense1", "r1f", "r1g", "sink1"], ["sense2", "r2f", "r2g", "sink2"],
+                  ["sense3", "r3f", "r3g", "sink3"]):
+        units += [("res", upper, lower) for upper, lower in zip(chain, chain[1:])]
+
+    # test switch gate bias
+    units.append(("chain", "testbias", "testb", 62.0, 10))
     return units
 
 
@@ -423,7 +448,7 @@ def low_frequency_rows():
                        mos(2.0, 4.0, alternate("vss", "on2", 5), "iref")]))
 
     # comparator current mirrors
-    for first, second in (("icmp", "edge_hi"), ("tail", "second")):
+    for first, second in (("icmp", "sinkc"), ("tail", "second")):
         rows.append(("n", [mos(1.0, 8.0, interleave("vss", [first, second] * 2 + [first], 10), "icmp")]))
         rows.append(("n", [mos(1.0, 8.0, interleave("vss", [second, first] * 2 + [second], 10), "icmp")]))
 
@@ -443,16 +468,17 @@ def low_frequency_rows():
     rows.append(("p", [stage("gate2", "leg2", 38, {5, 12})]))
     rows.append(("p", [stage("gate1", "leg1", 35, {3, 9, 15})]))
     rows.append(("p", [stage("gate1", "leg1", 35, {5, 11, 17})]))
-    rows.append(("p", [stage("gate3", "leg3", 31, {2, 7, 12, 15}), stage("gatec", "legc", 21, {0, 3, 5, 6, 9, 10})]))
+    rows.append(("p", [stage("gate3", "leg3", 31, {2, 7, 12, 15}), stage("gatec", "legc", 21, {0, 3, 5, 6, 9, 10}),
+                       mos(16.0, 2.0, ["vdd", "testbias", "vdd"], "gatec")]))
 
     # normal and test steering
     rows.append(("p", [stage("gate3", "leg3", 29, {4, 10}),
                        mos(10.0, small, alternate("leg1", "ref1", 12), "test_en"),
-                       mos(10.0, small, alternate("leg1", "tst1", 12), "testb"),
+                       mos(10.0, small, alternate("leg1", "tst1", 12), "testbias"),
                        mos(10.0, small, alternate("leg2", "ref2", 12), "test_en"),
-                       mos(10.0, small, alternate("leg2", "tst2", 12), "testb"),
+                       mos(10.0, small, alternate("leg2", "tst2", 12), "testbias"),
                        mos(10.0, small, alternate("leg3", "ref3", 12), "test_en"),
-                       mos(10.0, small, alternate("leg3", "tst3", 12), "testb"),
+                       mos(10.0, small, alternate("leg3", "tst3", 12), "testbias"),
                        mos(10.0, small, alternate("legc", "icmp", 2), "testb")]))
     return rows
 
