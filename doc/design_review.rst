@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4, D5, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,12 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D5
      - The core_bias row reads the test-mode sense copies, not the normal-mode references.
      - minor
-     - Open, with the bias rows that follow. Leg 3 now reads 3.6% under its copy at ss_cold (see V3).
-     - open
+     - The test switches run as cascodes in test mode, their gates on a bias of about 0.3 V, so each leg's drain sits near its normal-mode drain, and every NMOS mirror's drain sits eight rppd units under vdd, near its diode's VGS. core_dc reads the normal-mode currents from the reference HBTs and the base-feed drops. The worst leg reads 0.76% off its copy at ss_cold (extracted), and 3.64% at ff_cold, where no bar is set (see the note on leg 3's headroom).
+     - rows core_bias, core_bias_normal (10% at every corner) and core_bias_copy (2% at ss_cold), extracted, ``signoff run signoff/lna60_core.toml`` on commit 5b53f2a
    * - D6
      - The self-test margin leaves out the comparator's own offset, and the sense drop is 182 mV, not 200 mV.
      - minor
-     - Open, with the self-test on the drawn comparator.
+     - The sense unit is 880 ohm, so the nominal copy of 45.4 uA drops 200 mV across five units, with the edges at four and six (203.7 mV read at tt, extracted). Reading the margin at the comparator's decision is still open, with the self-test on the drawn comparator.
      - open
    * - D7
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
@@ -160,8 +160,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - V3
      - Sizing Q3's reference to a 0.5 ohm coil removes the 18 mV of degeneration that held Q3's spread to 8.5%.
      - major
-     - About 50 mV of DC-only degeneration as in D2. Q3's current spread over 30 samples is 0.091 mA (4.9%) at ff_cold (one sigma, extracted). K from 1 to 10 GHz, where the bypass under Ls stops working, is printed as sparams.k_min_low and stays above 10\ :sup:`6` at every corner. Leg 3 has 0.166 V at 1.08 V and -20 C and stays in moderate inversion, not weak, and its normal-mode current reads 3.6% under its test-mode copy against 2% (schematic, see the note on leg 3's headroom). That figure is open.
-     - the coil_metal bench, sparams.k_min_low, the S22 row over mismatch, pending row leg3_normal_mode
+     - About 50 mV of DC-only degeneration as in D2. Q3's current spread over 30 samples is 0.091 mA (4.9%) at ff_cold (one sigma, extracted). K from 1 to 10 GHz, where the bypass under Ls stops working, is printed as sparams.k_min_low and stays above 10\ :sup:`6` at every corner. Leg 3 has 0.166 V at 1.08 V and -20 C and stays in moderate inversion, not weak, and its normal-mode current read 3.6% under its test-mode copy against 2% (schematic). With the test switches as cascodes it reads 0.62% off its copy at ss_cold (extracted, see D5).
+     - the coil_metal bench, sparams.k_min_low, the S22 row over mismatch, row core_bias_copy
    * - V4
      - A resistor across the coil gives Q falling as 1/f (8.4 at 107 GHz), which would flatter K above the band.
      - major

@@ -124,7 +124,7 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 
 Every row holds in every sample. S22 over mismatch, open since the first drawn core, holds since Q3 became five one-emitter devices at 1.55 times its reference's density (see the attempt records in `doc/attempts/` and the note on band gain against S22). Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 
-The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). It reads each stage's leg current through its sense mirror in test mode and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core keeps no device names. Its worst case is ff_cold, where the legs run 9.7% over nominal at 1.32 V.
+The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). In normal mode it reads each leg's current as the current of its reference HBT, whose name the extracted core keeps, plus the RF base current from the drop across the base feed. In test mode it reads each leg's copy through its sense mirror and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core renumbers its MOS devices. It holds three rows: the test-mode copies and the comparator current against nominal (core_bias, 10%), the normal-mode currents against nominal (core_bias_normal, 10%), and each leg's normal-mode current against its copy (core_bias_copy, 2% at 1.08 V and -20 C, where the legs have least headroom, and printed at the other corners).
 
 The model bench runs the transistors' two tones at tt alone, so it prints the model's IIP3 at tt only, and the stretch row iip3 reads not measured because the model has no cubic term at the other corners (pending row iip3_corners). The model's own gain is read from the short model_s21 bench.
 
@@ -158,15 +158,31 @@ The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 b
 
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. With this design S22 misses at ff_cold_wcs, at nominal and in every sample, and the band's least S21 at ss_hot_bcs misses in 3 of 30 samples. S11 and S21 at 60 GHz hold in every sample at every crossing.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, and leg 3's normal-mode current against its test-mode copy (3.6% against 2% at 1.08 V and -20 C, see the note on leg 3's headroom).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, and nothing of the bias. Leg 3's normal-mode current, once 3.6% under its test-mode copy at 1.08 V and -20 C, now holds the 2% of core_bias_copy (see the note on leg 3's headroom).
+
+### Bias and self-test
+
+Each stage has its own PMOS diode (50 uA) and one PMOS leg on it, which feeds the stage's one-emitter reference through a normal switch. In test mode a test switch steers the same leg into an NMOS sense diode, and a mirror at 10 fingers to the diode's 59, 64 or 49 sinks a copy of about 45.4 uA through five 880 ohm rppd units from vdd, so the sense drop is 200 mV at the nominal leg currents (0.268, 0.291 and 0.223 mA). The divider carries 45.45 uA from the comparator's own copy of iref, and its taps at four and six of the same units give the window edges at 160 and 240 mV.
+
+At 1.08 V and -20 C the legs keep only 0.16 to 0.19 V in normal mode, which puts them on their knee, so the test-mode drain has to sit where the normal-mode one does. The test switches are therefore cascodes in test mode. Their gates sit on testbias, about 0.3 V (a 9.1 uA copy into 34 kohm above testb), and each leg's drain sits at that plus the switch's VSG, near the reference's collector at every corner. A leg fault moves the leg's drain as it would in normal mode, since the cascode isolates it from the sense diode. Three more units under each sense tap, and two under the high edge, hold every NMOS mirror's drain near its diode's VGS. The window stays centred on the comparator's copy of iref, so the self-test sees the legs' own loss at low supply (about 4% at ss_cold) as an offset of the window.
+
+| Figure (extracted, core_dc) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Sense drop, stage 1 (mV) | 203.7 | 205.1 | 211.6 | 194.0 |
+| Normal-mode legs against nominal, worst (%) | 0.44 | 6.41 | 3.34 | 4.21 |
+| Test-mode copies and comparator against nominal, worst (%) | 2.90 | 6.21 | 4.56 | 8.80 |
+| Normal-mode leg against its copy, worst (%) | 1.70 | 0.76 | 1.61 | 3.64 |
+| Copies against the window's centre, worst (%) | 1.13 | 3.90 | 2.05 | 0.99 |
+
+These were printed by `signoff sim signoff/lna60_core.toml core_dc --corner CORNER` on commit 5b53f2a, and the core's sign-off run (`signoff run signoff/lna60_core.toml`) passed on the same commit. On the schematic, `signoff sim signoff/lna60.toml selftest --corner CORNER` over the default 30 samples gave 7 of 7 at every corner, with least margins of 19.7 mV (tt), 17.2 mV (ss_cold), 20.3 mV (ss_hot) and 16.0 mV (ff_cold). The nominal session at ss_cold with pd released 300 ns before each start (`--at wake=1`) also gave 7 of 7, with 20.9 mV. At ff_cold the sense mirrors' drains still sit about 0.3 V above their diodes at 1.32 V, so the copies read over 3% high there.
 
 ## Layout
 
-The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 310.5 um by 419.7 um (130,330 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Each RF device is a row of one-emitter HBTs 7.85 um apart (ten for Q1, six for Q2, five for Q3), with one Metal2 bar each for collectors, bases and emitters, and grounded Metal1 between the rings. Q1's base bar is fed from the input line at two points, which keeps its resistance near the single device's. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane whose strips drop onto Q3's base bar, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
+The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 310.5 um by 425.2 um (132,020 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Each RF device is a row of one-emitter HBTs 7.85 um apart (ten for Q1, six for Q2, five for Q3), with one Metal2 bar each for collectors, bases and emitters, and grounded Metal1 between the rings. Q1's base bar is fed from the input line at two points, which keeps its resistance near the single device's. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane whose strips drop onto Q3's base bar, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
 
 ![lna60_core](doc/layout.png)
 
-Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. Each reference HBT sits at the end of its RF device's row.
+Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. The eleven units under the taps, which only set the mirrors' drains, and the folded 34 kohm rppd of the test switches' bias follow the array in the same row. Each reference HBT sits at the end of its RF device's row.
 
 The capacitance that the layout adds at the RF nets was read from the extracted netlist of the core's sign-off run (`signoff run signoff/lna60_core.toml`). It includes the MIM plates' own capacitance to the substrate and the HBTs' own metal, which the schematic does not carry. Before the split, the loop bench read the input node's capacitance (match removed) at tt as 105.1 fF on the extracted core (CI run on 3ce07b9) against 80.2 fF on the schematic without wire loads (`signoff sim signoff/lna60.toml loop --corner tt --schematic`), inside the input node's budget of 140 fF. The first drawn core read 79.9 fF. We expect most of the rise to come from the RF MIM models of Ca and Cf, whose plate and feed inductance raises their effective capacitance at 60 GHz, but we did not separate that from the retuned feedback network.
 
