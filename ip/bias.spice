@@ -38,6 +38,7 @@ xleg3 leg3 gate3 vdd vdd sg13_lv_pmos w=784u l=2u ng=49     ; 0.223 mA, 49 finge
 xnormal1 ref1 test_en leg1 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.27 mA
 xnormal2 ref2 test_en leg2 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.29 mA
 xnormal3 ref3 test_en leg3 vdd sg13_lv_pmos w=120u l=0.13u ng=12     ; about 10 mV at 0.22 mA
+
 * The test switches' gates sit on testbias, about 0.3 V in test mode, so each switch runs in
 * saturation as a cascode and holds its leg's drain near the normal-mode one (the reference's
 * collector) instead of at the sense diode's VGS. A fully-on switch left the legs 2.7 to 3.6%
@@ -53,13 +54,13 @@ xpdiodec gatec gatec vdd vdd sg13_lv_pmos w=176u l=2u ng=11     ; same diode as 
 xpupc gatec pdb vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd in power-down
 xpuptest gatec test_en vdd vdd sg13_lv_pmos w=2u l=0.13u     ; gate to vdd outside test mode
 xlegc legc gatec vdd vdd sg13_lv_pmos w=160u l=2u ng=10     ; 45 uA, ten of the diode's eleven fingers
-xtestc icmp testb legc vdd sg13_lv_pmos w=20u l=0.13u ng=2     ; a sixth of the test switch, same drop
+xtestc icmp testb legc vdd sg13_lv_pmos w=20u l=0.13u ng=2     ; fully on, so the window's centre stays the iref copy
 
 * test switch gate bias, on in test mode only
 * testb is at vss in test mode, so testbias sits at the copy's current times the rppd, and it
 * follows testb up to vdd outside test mode, where the copy is off.
 xtestsource testbias gatec vdd vdd sg13_lv_pmos w=32u l=2u ng=2     ; 9.1 uA, two of the diode's eleven fingers
-xtestbias testbias testb vss rppd w=0.5u l=62u     ; 34 kohm, drawn as eight segments
+xtestbias testbias testb vss rppd w=0.5u l=62u     ; 34 kohm, drawn as ten segments
 
 * idle clamps
 * Outside test mode the sense diodes and the comparator's diode carry no current, so their
