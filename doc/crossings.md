@@ -28,6 +28,21 @@ The RF devices are now rows of one-emitter instances and the network was re-cent
 
 S21 at 60 GHz and S11 hold in every sample at every crossing, so the earlier misses of S11 at ff_hot_lv and S21 at ss_hot_bcs are gone. S22 misses at ff_cold_wcs at nominal and in every sample. There the wcs MIMs and resistors meet the fast, cold HBTs, and S22 sits at about -9 dB from 57 to 60 GHz, a level rather than a shift. A lighter coupling (Cc of 18.7 fF with Lo of 173 pH, found by a search over the four corners and six crossings at nominal) held S22 at -10.92 dB or better at every corner and crossing at nominal, but widened S22's spread over mismatch so that 6 of the 120 sign-off samples missed, and it was not kept. The band's least S21 at ss_hot_bcs misses in 3 of 30 samples. Both stand in the pending list.
 
+## Bias and self-test with the cascoded test switches
+
+With the test switches as cascodes and the sense strings of eight units (commit 5b53f2a), the core_dc bench ran once on the extracted core at each crossing, through a copy of the core's configuration with these six corners, and the selftest bench ran one nominal session on the schematic at each with `signoff sim crossings/lna60_crossings.toml selftest --corner ... --samples 0`. The copy error is the largest difference of a leg's normal-mode current from its test-mode copy, and the row core_bias_copy sets 2% only at ss_cold.
+
+| Crossing | Normal-mode legs against nominal (%) | Copies against nominal (%) | Copy error (%) | Sense drop, stage 1 (mV) | Self-test verdicts | Comparator margin (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.78 | 3.91 | 1.70 | 222.9 | 7 | 24.5 |
+| ff_hot_lv | 0.36 | 1.83 | 1.44 | 185.0 | 7 | 22.4 |
+| tt_cold | 0.68 | 3.42 | 2.39 | 202.7 | 7 | 22.7 |
+| tt_hot | 0.98 | 2.33 | 1.01 | 205.4 | 7 | 24.9 |
+| ss_hot_bcs | 3.21 | 3.20 | 0.24 | 176.8 | 7 | 21.9 |
+| ff_cold_wcs | 4.21 | 8.36 | 3.02 | 233.4 | 7 | 23.5 |
+
+The copies read high where the supply is high or the transistors are cold and fast, because the sense mirrors' drains then sit well above their diodes' VGS (see the note on the sense mirror's drain).
+
 ## Results on the single devices
 
 The figures below come from one run of `make crossings` and one of `make mismatch` on commit 3883c1d, the design as signed off except for documents (extracted core for the RF columns, schematic for the self-test). Since then the 300 ohm damping rppd across Lx was redrawn at the kit's least length (297.6 to 297.4 ohm at tt), which moved the sign-off figures by at most 0.03 dB (S11 at ff_cold, CI runs on 3f01cc0 and ef2758f), so these records were not run again.
