@@ -1,4 +1,4 @@
-// Small-signal HBT stage about its bias, with a cubic term and its noise, fitted by rfmeasure.model_fit
+// Small-signal HBT stage about its bias, with quadratic and cubic terms and its noise, fitted by rfmeasure.model_fit
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -19,6 +19,7 @@ module hbt_stage(c, b, e, s);
     // transfer
     parameter real gm = 0.07 from [0:inf);             // S
     parameter real tau = 0.2e-12 from [0:inf);         // s
+    parameter real g2 = 0 from (-inf:inf);             // A/V^2
     parameter real g3 = 0 from (-inf:inf);             // A/V^3
 
     // output
@@ -45,7 +46,7 @@ module hbt_stage(c, b, e, s);
         I(lag) <+ V(lag) - vbe + ddt(tau * V(lag));
         vd = V(lag);
 
-        I(c, e) <+ gm * vd - g3 * vd * vd * vd + go * V(c, e);
+        I(c, e) <+ gm * vd + g2 * vd * vd - g3 * vd * vd * vd + go * V(c, e);
         I(c, cs) <+ ddt(ccs * V(c, cs));
         I(cs, s) <+ V(cs, s) / rsub;
 

@@ -41,11 +41,11 @@ WIRED_NETS = {
 LINEAR = ("rb", "gpi", "cpi", "cbci", "cbcx", "gm", "tau", "go", "ccs", "rsub")
 UNITS = {
     "rb": "Ohm", "gpi": "S", "cpi": "F", "cbci": "F", "cbcx": "F", "gm": "S", "tau": "s",
-    "g3": "A/V^3", "go": "S", "ccs": "F", "rsub": "Ohm", "ic": "A", "ib": "A",
+    "g2": "A/V^2", "g3": "A/V^3", "go": "S", "ccs": "F", "rsub": "Ohm", "ic": "A", "ib": "A",
 }
 
-# Stage two tones 4 GHz apart. A 0.5 ns window holds whole periods of both tones and of
-# both IM3 products (54 and 66 GHz).
+# Stage two tones 4 GHz apart. A 0.5 ns window holds whole periods of both tones, of both
+# IM3 products (54 and 66 GHz) and of the second-order ones (4 and 120 GHz).
 STAGE_TONES = (58e9, 62e9)
 STAGE_WINDOW = 0.5e-9
 
@@ -301,7 +301,10 @@ def stage_tone_phasors(path, count):
     if start <= time[0]:
         raise MeasurementError(f"{path}: the record is shorter than the {STAGE_WINDOW:g} s window")
     low, high = STAGE_TONES
-    frequencies = {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low}
+    frequencies = {
+        "low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low,
+        "difference": high - low, "sum": low + high,
+    }
     found = []
     for index in range(count):
         base, collector = columns[2 * index], columns[2 * index + 1]
@@ -330,6 +333,42 @@ def fit_cubic(parameters, records):
     magnitude = np.sqrt(np.sum(np.abs(measured) ** 2) / np.sum(np.abs(unit) ** 2))
     sign = 1.0 if np.real(np.sum(np.conj(unit) * measured)) >= 0 else -1.0
     return sign * magnitude
+
+
+def fit_quadratic(parameters, records):
+    """g2 of one stage from the second-order products of its two-tone runs, given its
+    linear parameters.
+
+    With the collector held, g2 vd^2 puts conj(a) b at the difference and a b at the sum
+    of the tones, where a and b are the lagged control voltages of the low and high tone.
+    The magnitude matches both products over all runs and the sign is that of the real part.
+    """
+    measured, unit = [], []
+    for frequencies, drive, current in records:
+        control = {name: base_drive(parameters, frequencies[name]) * drive[name] for name in ("low", "high")}
+        unit.append(np.conj(control["low"]) * control["high"])
+        unit.append(control["low"] * control["high"])
+        measured += [current["difference"], current["sum"]]
+    measured, unit = np.array(measured), np.array(unit)
+    magnitude = np.sqrt(np.sum(np.abs(measured) ** 2) / np.sum(np.abs(unit) ** 2))
+    sign = 1.0 if np.real(np.sum(np.conj(unit) * measured)) >= 0 else -1.0
+    return sign * magnitude
+
+
+def stage_second_order_slope(records):
+    """Growth of a stage's second-order products in dB per dB of base drive between its lowest and highest run."""
+    levels = []
+    for _frequencies, drive, current in records:
+        tone = np.mean([abs(drive["low"]) ** 2, abs(drive["high"]) ** 2])
+        product = np.mean([abs(current["difference"]) ** 2, abs(current["sum"]) ** 2])
+        levels.append((10 * np.log10(tone), 10 * np.log10(product)))
+    levels.sort()
+    if len(levels) < 2 or levels[-1][0] - levels[0][0] < 1:
+        raise MeasurementError("the slope of the second-order products needs two runs at least 1 dB apart")
+    slope = (levels[-1][1] - levels[0][1]) / (levels[-1][0] - levels[0][0])
+    if not 1.5 <= slope <= 2.5:
+        raise MeasurementError(f"the second-order products grow {slope:.2f} dB per dB between the stage's runs, far from 2, so they are not a square term at low level")
+    return slope
 
 
 def stage_im3_slope(records):
@@ -471,10 +510,14 @@ def fit_command(folder, corner, twotone):
         parameters = fit_stage(frequency, s_to_admittance(s))
         parameters["ic"] = alone
         parameters["ib"] = currents[f"ib_{index}"]
+        parameters["g2"] = 0.0
         parameters["g3"] = 0.0
         if records:
+            figures[f"{stage}_second_order_slope"] = stage_second_order_slope(records[index - 1])
             figures[f"{stage}_im3_slope"] = stage_im3_slope(records[index - 1])
+            parameters["g2"] = fit_quadratic(parameters, records[index - 1])
             parameters["g3"] = fit_cubic(parameters, records[index - 1])
+            figures[f"{stage}_g2"] = parameters["g2"]
             figures[f"{stage}_g3"] = parameters["g3"]
         figures[f"{stage}_fit_error"] = parameters["fit_error"]
         figures[f"{stage}_gm_ms"] = 1e3 * parameters["gm"]
@@ -541,7 +584,7 @@ def main():
     biasing.add_argument("netlist", help="the extracted core")
     fitting = commands.add_parser("fit", help="stage_models.param from the stage benches")
     fitting.add_argument("--corner", default="unnamed", help="corner named in the parameter file")
-    fitting.add_argument("twotone", nargs="*", help="two-tone records of the stages; none leaves every g3 at 0")
+    fitting.add_argument("twotone", nargs="*", help="two-tone records of the stages; none leaves every g2 and g3 at 0")
     reporting = commands.add_parser("report", help="figures of the model against the transistors")
     reporting.add_argument("--no-noise", action="store_true", help="no noise runs")
     reporting.add_argument("--circuit-tones", nargs="*", default=[], help="two-tone records of the transistors")

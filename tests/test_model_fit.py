@@ -10,15 +10,15 @@ import pytest
 from conftest import ROOT, figures
 from rfmeasure import MeasurementError
 from rfmeasure.model_fit import (
-    LINEAR, STAGE_TONES, STAGES, WIRED_NETS, admittance_to_s, base_drive, fit_cubic, fit_stage, net_capacitance,
-    ports_of, printed_values, read_stage_sweep, s_to_admittance, stage_admittance, stage_im3_slope, stage_tone_phasors, worst,
-    write_stage_models, write_wiring,
+    LINEAR, STAGE_TONES, STAGES, WIRED_NETS, admittance_to_s, base_drive, fit_cubic, fit_quadratic, fit_stage,
+    net_capacitance, ports_of, printed_values, read_stage_sweep, s_to_admittance, stage_admittance, stage_im3_slope,
+    stage_second_order_slope, stage_tone_phasors, worst, write_stage_models, write_wiring,
 )
 
 KNOWN = {
     "rb": 9.0, "gpi": 1.0e-4, "cpi": 45e-15, "cbci": 11e-15, "cbcx": 7e-15,
     "gm": 0.073, "tau": 0.19e-12, "go": 1.5e-5, "ccs": 8e-15, "rsub": 40.0,
-    "g3": -0.8, "ic": 2.7e-3, "ib": 3.5e-6,
+    "g2": 0.7, "g3": -0.8, "ic": 2.7e-3, "ib": 3.5e-6,
 }
 SWEEP = np.logspace(9, np.log10(120e9), 42)
 
@@ -127,9 +127,9 @@ nq c b e 0 q3_stage
         assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-3), name
 
 
-def module_two_tone(folder, g3, amplitude, name):
+def module_two_tone(folder, g3, amplitude, name, g2=KNOWN["g2"]):
     """Two tones at the module's base, collector held, as the stage bench drives the transistors."""
-    write_stage_models(folder / "stage_models.param", {stage: dict(KNOWN, g3=g3) for stage in STAGES}, "test")
+    write_stage_models(folder / "stage_models.param", {stage: dict(KNOWN, g2=g2, g3=g3) for stage in STAGES}, "test")
     low, high = STAGE_TONES
     body = f"""vlow b mid dc 0 sin(0 {amplitude} {low:g})
 vhigh mid 0 dc 0 sin(0 {amplitude} {high:g})
@@ -155,6 +155,40 @@ def test_cubic_fit_recovers_g3_of_both_signs(tone_records):
         records = [run[0] for run in runs]
         assert fit_cubic(KNOWN, records) == pytest.approx(g3, rel=1e-2)
         assert stage_im3_slope(records) == pytest.approx(3, abs=0.02)
+
+
+@pytest.fixture(scope="module")
+def quadratic_records(compiled):
+    found = {}
+    for g2 in (KNOWN["g2"], -KNOWN["g2"]):
+        found[g2] = [stage_tone_phasors(module_two_tone(compiled, KNOWN["g3"], level, f"square_{g2:g}_{level * 1e3:g}.dat", g2=g2), 3) for level in (2e-3, 4e-3)]
+    return found
+
+
+def test_quadratic_fit_recovers_g2_of_both_signs(quadratic_records):
+    for g2, runs in quadratic_records.items():
+        records = [run[0] for run in runs]
+        assert fit_quadratic(KNOWN, records) == pytest.approx(g2, rel=1e-2)
+        assert stage_second_order_slope(records) == pytest.approx(2, abs=0.02)
+
+
+def test_square_term_leaves_the_cubic_fit_alone(quadratic_records):
+    """With the collector held, g2 makes no IM3, so g3 must come back whatever g2 is."""
+    for runs in quadratic_records.values():
+        assert fit_cubic(KNOWN, [run[0] for run in runs]) == pytest.approx(KNOWN["g3"], rel=1e-2)
+
+
+def test_stage_without_a_square_term_gives_no_g2(compiled):
+    runs = [stage_tone_phasors(module_two_tone(compiled, KNOWN["g3"], level, f"square_0_{level * 1e3:g}.dat", g2=0.0), 3) for level in (2e-3, 4e-3)]
+    assert abs(fit_quadratic(KNOWN, [run[0] for run in runs])) < 1e-3 * KNOWN["g2"]
+
+
+def test_stage_second_order_slope_far_from_two_fails(quadratic_records):
+    low, _high = quadratic_records[KNOWN["g2"]]
+    frequencies, drive, current = low[0]
+    louder = (frequencies, {name: 2 * value for name, value in drive.items()}, {name: 8 * value for name, value in current.items()})
+    with pytest.raises(MeasurementError, match="second-order"):
+        stage_second_order_slope([low[0], louder])
 
 
 def test_base_drive_of_a_stage_without_base_resistance_is_the_lag():
@@ -187,7 +221,7 @@ def test_kit_stages_round_trip_through_the_module(kit_stages, compiled):
     stages = {}
     for stage in STAGES:
         frequency, s = sweeps[stage]
-        stages[stage] = dict(fit_stage(frequency, s_to_admittance(s)), g3=0.0, ic=1e-3, ib=1e-5)
+        stages[stage] = dict(fit_stage(frequency, s_to_admittance(s)), g2=0.0, g3=0.0, ic=1e-3, ib=1e-5)
         assert stages[stage]["fit_error"] < 0.1, stage
     write_stage_models(compiled / "stage_models.param", stages, "tt")
 
