@@ -59,7 +59,14 @@ These figures come from `signoff sim signoff/lna60.toml model --corner CORNER` o
 
 The S21 and band errors are within the aim of 0.3 dB at every corner, and so is the NF error. The model's NF reads 0.06 to 0.16 dB low. Q1's share of the output noise, 0.22 at tt, agrees with the schematic's own figure (noise_schematic.q1_share, about 0.2), so the model shows the cancellation.
 
-The transistors' IIP3 at tt is -5.89 dBm and the model's is -5.82 dBm, an error of 0.07 dB against the row's 1 dB. Nearly all of the amplifier's IM3 comes from Q3's square term, because Q3 works in common base and its second-order emitter current at 1 and 120 GHz flows into the summing node s and mixes back on its own vbe. With g2 cleared in every stage the model read 1.40 dBm (see the failure note on the model's IIP3 and the attempts on it). The transistors' two tones run at tt alone, so the IIP3 error is known at tt only.
+The transistors' IIP3 at tt is -5.89 dBm and the model's is -5.82 dBm, an error of 0.07 dB against the row's 1 dB. Nearly all of the amplifier's IM3 comes from Q3's square term, because Q3 works in common base and its second-order emitter current at 1 and 120 GHz flows into the summing node s and mixes back on its own vbe. With g2 cleared in every stage the model read 1.40 dBm (see the failure note on the model's IIP3 and the attempts on it). The bench runs the transistors' two tones at tt alone, so the row's error is read at tt only. As a one-off check, the bench's own transistor two-tone decks (`benches/model_twotone.sp` at -45 and -40 dBm on the extracted core) were run outside signoff in the run folders of the other three corners.
+
+| Corner | IIP3 transistors / model (dBm) | Error (dB) |
+|---|---|---|
+| tt | -5.89 / -5.82 | 0.07 |
+| ss_cold | -7.53 / -7.63 | 0.10 |
+| ss_hot | -5.47 / -5.06 | 0.41 |
+| ff_cold | -5.23 / -5.06 | 0.17 |
 
 | Stage at tt | g2 (A/V^2) | g3 (A/V^3) |
 |---|---|---|

@@ -15,4 +15,4 @@ Before the change we checked which stage the amplifier's IM3 follows, by clearin
 
 Q3's square term carries nearly all of it. Q3 works in common base, so its second-order emitter current flows into the summing node s, and the voltage it makes there at the difference and sum frequencies mixes with the tones in the same device. A stage bench with the emitter held cannot show this as a cubic.
 
-The model bench at tt (`signoff sim signoff/lna60.toml model --corner tt --out build/runs/iip3_try`, commit 89d7dbc, extracted core) gives a model IIP3 of -5.82 dBm against the transistors' -5.89 dBm, an error of 0.07 dB. S21, band and NF errors are unchanged to the digits printed. The change was kept.
+The model bench at tt (`signoff sim signoff/lna60.toml model --corner tt --out build/runs/iip3_try`, commit 89d7dbc, extracted core) gives a model IIP3 of -5.82 dBm against the transistors' -5.89 dBm, an error of 0.07 dB. S21, band and NF errors are unchanged to the digits printed at all four corners. The bench's transistor two-tone decks, run by hand in the other corners' run folders, put the model within 0.10 dB at ss_cold, 0.41 dB at ss_hot and 0.17 dB at ff_cold. The change was kept.
