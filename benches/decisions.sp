@@ -76,8 +76,10 @@ bfault2 vss xcore.tst2 i={inom2}*v(frac)*(v(segment)>1.5)*(v(segment)<3.5)
 bfault3 vss xcore.tst3 i={inom3}*v(frac)*(v(segment)>3.5)
 
 * The first attempt at each sweep's start fails at the unbiased HBTs, so the operating point
-* goes to gmin stepping without a second one.
-.options noopiter
+* goes to gmin stepping without a second one. In one sample at ss_hot gmin and source stepping
+* both failed on a singular matrix and the transient fallback ran past the time-out; 1 Gohm from
+* every node to ground (1 nA at 1 V, against 45 uA in a sense string) lets it converge.
+.options noopiter rshunt=1e9
 
 .control
 save v(cmp) v(frac) v(xcore.xwindow.plus) v(xcore.xwindow.minus)
