@@ -323,8 +323,8 @@ def run_rows(folder, config):
 
 # self-test and plots
 
-def selftest_margins(folder, corners):
-    base = require(Path(folder) / "spec" / "selftest", "self-test runs")
+def selftest_margins(folder, corners, bench="selftest"):
+    base = require(Path(folder) / "spec" / bench, f"{bench} runs")
     margins = {}
     for run in sorted(base.iterdir()):
         if not run.is_dir():
@@ -333,7 +333,7 @@ def selftest_margins(folder, corners):
         corner = match.group(1) if match else run.name
         if corner not in corners:
             raise DatasheetError(f"{run}: not a run of a known corner")
-        log = require(run / "run.log", "self-test log")
+        log = require(run / "run.log", f"{bench} log")
         found = re.findall(r"^margin_mv\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
         if not found:
             raise DatasheetError(f"{log}: no line 'margin_mv = ...'")
@@ -344,7 +344,7 @@ def selftest_margins(folder, corners):
         margins.setdefault(corner, []).append((margin, run.name))
     missing = [corner for corner in corners if corner not in margins]
     if missing:
-        raise DatasheetError(f"{base}: no self-test runs at {', '.join(missing)}")
+        raise DatasheetError(f"{base}: no {bench} runs at {', '.join(missing)}")
     return margins
 
 
@@ -492,8 +492,8 @@ def rows_table(rows, corners):
     return "\n".join(lines)
 
 
-def margins_table(margins, corners):
-    lines = ["| Corner | Samples | Least margin (mV) | In run |", "|---|---|---|---|"]
+def margins_table(margins, corners, heading="Least margin (mV)"):
+    lines = [f"| Corner | Samples | {heading} | In run |", "|---|---|---|---|"]
     for corner in corners:
         least, run = min(margins[corner])
         lines.append(f"| {corner} | {len(margins[corner])} | {least:.1f} | {run} |")
@@ -517,6 +517,7 @@ def write_datasheet(arguments):
         raise DatasheetError(f"{core_config_path}: corners {core_corners} differ from {config_path}'s {corners}")
     rows += run_rows(core_run, core_config)
     margins = selftest_margins(run, corners)
+    trip_margins = selftest_margins(run, corners, "decisions")
     sparams = read_sparams(run, corners)
     noise = read_noise(run, corners)
     layout = require(ROOT / LAYOUT_PICTURE, "layout picture (make layout-plot)")
@@ -593,6 +594,10 @@ The source is the netlist that the row was judged on. The extracted layout is th
 Each sample runs the seven test cases (nominal, and 35% over and under on each stage) on the schematic with estimated wire loads. Its margin is the least voltage between the comparator's inputs over the 42 comparisons, read 10 ns before each sampling edge and counted positive on the correct side of the edge. The samples draw mismatch with fixed seeds.
 
 {margins_table(margins, corners)}
+
+The drawn comparator is judged apart, on the extracted core in DC. For each stage and edge the decisions bench sweeps a current on the stage's sense diode until cmp changes, and reads the 42 decisions of a test against those six trip points. Its margin is the least distance of a case's current from its trip point, given as the change of the comparator's input that it makes, so the comparator's own offset and finger-by-finger mismatch are in it.
+
+{margins_table(trip_margins, corners, "Least margin at the trip point (mV)")}
 
 ## Plots
 

@@ -59,6 +59,9 @@ def run(tmp_path):
             log = spec / "selftest" / f"{corner}_sample_{sample}" / "run.log"
             log.parent.mkdir(parents=True)
             log.write_text(f"verdicts_correct = 7.0\nmargin_mv = {margin:.6e}\n")
+            log = spec / "decisions" / f"{corner}_sample_{sample}" / "run.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(f"decisions_correct = 42.0\nmargin_mv = {margin - 3:.6e}\n")
     return folder
 
 
@@ -128,6 +131,9 @@ def test_margins_plots_and_run(run, tmp_path):
     margins = table_rows(text, "| Corner | Samples |")
     assert margins["tt"]["Least margin (mV)"] == "20.9"
     assert margins["ss_hot"]["Samples"] == "2"
+    trips = table_rows(text, "| Corner | Samples | Least margin at the trip point")
+    assert trips["tt"]["Least margin at the trip point (mV)"] == "17.9"
+    assert trips["ss_hot"]["In run"] == "ss_hot_sample_2"
     assert "The second curve is ss_hot" in text
     assert "made outside CI" in text
     for picture in ("sparams.png", "nf.png"):
