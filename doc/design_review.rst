@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4, D6 and D8 are still open and belong to the model, bias and self-test work that follows. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4 to D6 and D8 are closed by the model from stage benches, the cascoded test switches and the decisions bench, and X1 and X4 by the same work. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D4
      - model_s21 is 0 at every corner by construction, and the model's S21 error across the band reached 1.62 dB at ff_cold with no row on it.
      - major
-     - Open. The model built from its stages belongs to the next piece of work. Meanwhile the bench gives no IIP3 from a model run that diverges, which a fit to an intermediate tuning did at ss_hot (see the note on the model bench at ss_hot).
-     - open
+     - Each of Q1, Q2 and Q3 is an instance of one Verilog-A HBT stage, fitted from a bench of its bare devices biased by their own reference at the amplifier's operating point (Y-parameters from 1 to 120 GHz, two tones for its square and cubic terms). The model netlist adds the core's own passives as the kit's devices, the extracted wiring and lna60_network, and nothing is fitted to the whole amplifier. In the CI run on CIRUN the model's S21 at 60 GHz is within @S21ERR@ dB of the extracted transistors, its S21 within @BANDERR@ dB from 57 to 64 GHz and its NF within @NFERR@ dB at every corner, and its IIP3 at tt within @IIP3ERR@ dB (see the note on the model's IIP3, whose first cut missed by 7.3 dB).
+     - rows model_s21 (locked), model_band, model_nf, model_iip3 and model_gain, model against extracted, CI run on CIRUN
    * - D5
      - The core_bias row reads the test-mode sense copies, not the normal-mode references.
      - minor
@@ -145,8 +145,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D6
      - The self-test margin leaves out the comparator's own offset, and the sense drop is 182 mV, not 200 mV.
      - minor
-     - The sense unit is 880 ohm, so the nominal copy of 45.4 uA drops 200 mV across five units, with the edges at four and six (203.7 mV read at tt, extracted). Reading the margin at the comparator's decision is still open, with the self-test on the drawn comparator.
-     - open
+     - The sense unit is 880 ohm, so the nominal copy of 45.4 uA drops 200 mV across five units, with the edges at four and six (@DROP@ mV read at tt, extracted). The decisions bench reads the drawn comparator's margin at its trip points, so its offset and mismatch are in it. The least over 30 samples is @TRIPMIN@ mV (extracted, CI run on CIRUN), against @STMIN@ mV between the inputs of the schematic's transient sessions.
+     - rows decisions and core_bias_copy, the decisions bench's margin_mv, CI run on CIRUN
    * - D7
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
      - major
@@ -155,8 +155,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D8
      - The self-test runs on the schematic while the comparator is drawn.
      - minor
-     - Open, with the self-test on the extracted core.
-     - open
+     - The transient sessions with the sequencer stay on the schematic (row selftest). The decisions bench instantiates the extracted core whole, places a current on its labelled nets tst1 to tst3, and sweeps it through all six trip points (each stage and edge) in one DC sweep a sample, continuing from point to point, so the test-mode operating point is found once. All 42 decisions of a test were right in each of 30 samples at every corner (extracted, CI run on CIRUN). A sample costs about 6 CPU-seconds (see the note on the decisions sweep's cost).
+     - row decisions (30 samples at every corner), cost table
    * - V3
      - Sizing Q3's reference to a 0.5 ohm coil removes the 18 mV of degeneration that held Q3's spread to 8.5%.
      - major
@@ -187,6 +187,16 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - major
      - The budget is 0.8 x 2 x 120 / 1.27, about 150 CPU-minutes measured on the slowest machine, lna60's share 110, with the build and the layout checks in the table. ``make ci-cost`` places the machine by a lone run of the landed quiet bench and scales the budget to it.
      - cost table
+   * - X1
+     - The model netlist as first planned would float fb, tie Q2's base to in and leave xs and y away from s, because Cf, Ca, Cx, Cy and Q3's bypass live in the stage blocks, and no stage module can hold an RF MIM's substrate network from 1 to 120 GHz.
+     - major
+     - Each stage module is fitted from a bench of its bare devices with their own reference and feed, and the model netlist holds the core's passives as the kit's devices at the corner. Q3, which works in common base, is fitted as a 3-port of base, collector and emitter, and the extracted coupling between RF nets stays as capacitors between them.
+     - rows model_band and model_nf, ``tests/test_model_fit.py``
+   * - X4
+     - 42 test-mode operating points a sample on the extracted core would cost about 250 CPU-minutes over 120 samples, because each goes through gmin stepping.
+     - blocking
+     - One DC sweep of an index source runs the six trip-point segments in a session, and a second one refines each trip, so the gmin stepping is paid twice a sample. The cost was measured with mismatch at tt, ss_cold and ff_cold before the row was set, and the cost table counts every run at the dearest of the three.
+     - cost table, row decisions
    * - W2
      - Over another draw of 30 samples Q1 spread by 11.6% (sigma), Q2 by 14.7% and Q3 by 5.3%, and the self-test does not see it.
      - major

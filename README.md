@@ -47,7 +47,7 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 | Lines and coils | `ip/winding.spice`, `ip/tline.spice`, `ip/coil.spice` | lossy windings with their own DC resistance, Q of 15 at 60 GHz rising about as the square root of frequency |
 | Wire loads | `ip/wire_loads.spice` | estimated wire loads of the five blocks, for the schematic benches only |
 | Sequencer | `rtl/lna60_seq.sv`, `flow/` | self-test sequencer, see `rtl/README.md`, and its stock ORFS flow, see `doc/flow.md` |
-| Model | `model/lna60_model.va`, `rfmeasure/model_fit.py` | Verilog-A two-port of the amplifier and its fit, see `doc/model.md` |
+| Model | `model/hbt_stage.va`, `model/lna60_model.spice`, `rfmeasure/model_fit.py` | Verilog-A HBT stage, the amplifier's model netlist of three stages, the core's passives and the network, and the fit from stage benches, see `doc/model.md` |
 
 ## Ports
 
@@ -180,6 +180,8 @@ These were printed by `signoff sim signoff/lna60_core.toml core_dc --corner CORN
 
 The core is drawn by one KLayout script, `layout/lna60_core.py`, from the kit's PCells and the sg13g2_stdcell inverters, with straight wires and vias. `make layout` writes `build/gds/lna60_core.gds`, and the GDS is never committed. In each wiring channel the script puts nets whose spans don't overlap on a shared track. The cell is 310.5 um by 425.2 um (132,020 um2, the stretch row core_area). The RF row runs along the north edge with in and fb on the west side, x, xs and y on the north side, and s and o on the east. Every MIM in it is the kit's rfcmim inside its own grounded frame. Cf hangs under the input line, and Cx and Cy are mirrored so that their lower plates meet at s. Each RF device is a row of one-emitter HBTs 7.85 um apart (ten for Q1, six for Q2, five for Q3), with one Metal2 bar each for collectors, bases and emitters, and grounded Metal1 between the rings. Q1's base bar is fed from the input line at two points, which keeps its resistance near the single device's. Q3's base bypass is a block of eight rfcmims under Q3, each with its own TopVia2 up to a TopMetal2 plane whose strips drop onto Q3's base bar, and its own via stack down to its frame. The bias and the comparator sit south of it, with the low-frequency pins on the south edge.
 
+`layout/lna60_core_lef.py` writes the cell's LEF abstract from the GDS beside it: the cell's size, each labelled pin on its own net's metal, and every other piece of metal on every level as an obstruction. The core's configuration lists it, so the sign-off command's lef check judges it against the layout.
+
 ![lna60_core](doc/layout.png)
 
 Matching follows the self-test's error budget. The comparator pair is one row of dummy, A, B, B, A, dummy. Each stage's PMOS diode is interdigitated with its leg, and each NMOS sense mirror's fingers are dealt among its diode's. The sense and divider resistors are one row of 23 equal rppd units with a dummy at each end, interleaved so that each string's centre lies within 0.2 units of the array's. The eleven units under the taps, which only set the mirrors' drains, and the folded 34 kohm rppd of the test switches' bias follow the array in the same row. Each reference HBT sits at the end of its RF device's row.
@@ -216,7 +218,7 @@ The test command is `make test`. It runs the measurement package's tests with py
 |---|---|
 | `make sparams` | S-parameters from 1 to 200 GHz, `build/results/lna60_CORNER.s2p` |
 | `make noise` | noise figure at 60 GHz, noise from 50 to 70 GHz in `build/results/noise_CORNER.dat` |
-| `make model` | the Verilog-A model fitted to the extracted core, `.osdi` and parameters in `build/model` |
+| `make model` | the stage benches, the fit and the model against the extracted core, `.osdi` and stage parameters in `build/model` |
 | `make function` | the whole circuit from power-up with a 60 GHz tone |
 | `make testmode` | the seven self-test cases in one session, with the sequencer in Icarus |
 | `make logic` | the sequencer's self-checking testbench |
@@ -227,7 +229,7 @@ These need no corner:
 
 | Target | Does |
 |---|---|
-| `make layout` | builds `build/gds/lna60_core.gds` from `layout/lna60_core.py` |
+| `make layout` | builds `build/gds/lna60_core.gds` from `layout/lna60_core.py`, and its LEF abstract `build/gds/lna60_core.lef` from the GDS (`layout/lna60_core_lef.py`) |
 | `make lvs`, `make pex` | LVS and capacitance extraction of the core by the sign-off command |
 | `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make schematic` | the core's schematic with estimated wire loads, `build/schematic/lna60_core.spice`, for the self-test deck |
