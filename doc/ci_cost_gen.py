@@ -5,6 +5,7 @@ import argparse
 import datetime
 import json
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -100,15 +101,31 @@ def runs_in_ci(config):
     return counted
 
 
-def cpu_seconds(command, cwd=ROOT, log=None, env=None):
-    """CPU seconds (user and system) of a command and all its children."""
+def cpu_seconds(command, cwd=ROOT, log=None, env=None, excused=()):
+    """CPU seconds (user and system) of a command and all its children.
+
+    A `signoff sim` at one corner judges every row there, also a row that CI judges at other
+    corners alone, which then reads not measured and fails the invocation. Such rows, named in
+    excused, may be the only ones that read so; any other miss fails the measurement."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") if log else open(os.devnull, "w") as output:
         done = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, env=env)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode != 0:
+    if done.returncode != 0 and not (log and excused and only_excused(Path(log).read_text(errors="replace"), excused)):
         raise CostError(f"{' '.join(map(str, command))} exited with {done.returncode}" + f"; see {log}" * bool(log))
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def only_excused(text, excused):
+    """True where every row that signoff sim did not report as met is excused and not measured."""
+    misses = [line for line in text.splitlines() if line.startswith("row ") and not re.match(r"row \S+, met", line)]
+    if not misses:
+        return False
+    for line in misses:
+        match = re.match(r"row (\S+), not measured:", line)
+        if not match or match.group(1) not in excused:
+            return False
+    return True
 
 
 # Extraction tools, timed by shims on PATH so that their share of a run can be taken off
@@ -146,12 +163,18 @@ class ExtractionTimer:
         return total
 
 
+def rows_off_corner(config, bench, corner):
+    """Rows of a bench that CI judges at other corners alone."""
+    return {row["name"] for row in load(config).get("spec", [])
+            if row.get("figure", "").split(".")[0] == bench and row.get("corners") and corner not in row["corners"]}
+
+
 def sim(config, bench, out, log, timer, corner="tt", samples=0):
     """CPU of a lone `signoff sim` of a bench at one corner, on one core, less its extraction,
     and the count of runs it made."""
     timer.take()
     seconds = cpu_seconds(["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", str(out)],
-                          log=log, env=timer.environment)
+                          log=log, env=timer.environment, excused=rows_off_corner(config, bench, corner))
     seconds -= timer.take()
     runs = [folder for folder in (out / "spec" / bench).glob("*") if folder.is_dir()]
     if not runs:
