@@ -126,7 +126,7 @@ Every row holds in every sample. S22 over mismatch, open since the first drawn c
 
 The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). In normal mode it reads each leg's current as the current of its reference HBT, whose name the extracted core keeps, plus the RF base current from the drop across the base feed. In test mode it reads each leg's copy through its sense mirror and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core renumbers its MOS devices. It holds three rows: the test-mode copies and the comparator current against nominal (core_bias, 10%), the normal-mode currents against nominal (core_bias_normal, 10%), and each leg's normal-mode current against its copy (core_bias_copy, 2% at 1.08 V and -20 C, where the legs have least headroom, and printed at the other corners).
 
-The model bench runs the transistors' two tones at tt alone, so it prints the model's IIP3 at tt only, and the stretch row iip3 reads not measured because the model has no cubic term at the other corners (pending row iip3_corners). The model's own gain is read from the short model_s21 bench.
+The model (`doc/model.md`) is built from benches of its three stages and is never fitted to the amplifier, so its rows are predictions: its S21 against the extracted transistors at 60 GHz (the locked row) and from 57 to 64 GHz, its NF at 60 GHz, and its IIP3 at tt, the one corner where the transistors' two tones run. The stage benches run at every corner, so the model gives its IIP3 at all four. The model's own gain is read from the short model_s21 bench, at which the planted output-coil fault aims.
 
 The function bench drives the whole circuit from a supply ramp, releases pd, and reads a -40 dBm tone once the bias has settled, so it also shows that the amplifier starts from power-down. It runs trap integration and agrees with S21 within 0.08 dB at every corner.
 
@@ -175,6 +175,8 @@ At 1.08 V and -20 C the legs keep only 0.16 to 0.19 V in normal mode, which puts
 | Copies against the window's centre, worst (%) | 1.13 | 3.90 | 2.05 | 0.99 |
 
 These were printed by `signoff sim signoff/lna60_core.toml core_dc --corner CORNER` on commit 5b53f2a, and the core's sign-off run (`signoff run signoff/lna60_core.toml`) passed on the same commit. On the schematic, `signoff sim signoff/lna60.toml selftest --corner CORNER` over the default 30 samples gave 7 of 7 at every corner, with least margins of 19.7 mV (tt), 17.2 mV (ss_cold), 20.3 mV (ss_hot) and 16.0 mV (ff_cold). The nominal session at ss_cold with pd released 300 ns before each start (`--at wake=1`) also gave 7 of 7, with 20.9 mV. At ff_cold the sense mirrors' drains still sit about 0.3 V above their diodes at 1.32 V, so the copies read over 3% high there.
+
+The drawn comparator is judged on the extracted core by the decisions bench. In test mode it places a current on each stage's sense diode (the labelled nets tst1 to tst3, which the extracted core keeps) and sweeps it, in one DC sweep a sample, through the six trip points of a test (each stage against each edge), with a second sweep that pins each trip to 0.5% of the leg current. The 42 decisions of a test (seven cases, three stages, two edges) are read against those trip points, so the comparator's own offset and its finger-by-finger mismatch are in the verdict. The bench prints the least margin as the change of the comparator's input that it makes, and the row holds every decision right in each of 30 samples at every corner. The self-test's transient sessions with the sequencer stay on the schematic, because one session on the extracted core costs about seven times as much.
 
 ## Layout
 
