@@ -135,18 +135,18 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D4
      - model_s21 is 0 at every corner by construction, and the model's S21 error across the band reached 1.62 dB at ff_cold with no row on it.
      - major
-     - Each of Q1, Q2 and Q3 is an instance of one Verilog-A HBT stage, fitted from a bench of its bare devices biased by their own reference at the amplifier's operating point (Y-parameters from 1 to 120 GHz, two tones for its square and cubic terms). The model netlist adds the core's own passives as the kit's devices, the extracted wiring and lna60_network, and nothing is fitted to the whole amplifier. In the CI run on CIRUN the model's S21 at 60 GHz is within @S21ERR@ dB of the extracted transistors, its S21 within @BANDERR@ dB from 57 to 64 GHz and its NF within @NFERR@ dB at every corner, and its IIP3 at tt within @IIP3ERR@ dB (see the note on the model's IIP3, whose first cut missed by 7.3 dB).
-     - rows model_s21 (locked), model_band, model_nf, model_iip3 and model_gain, model against extracted, CI run on CIRUN
+     - Each of Q1, Q2 and Q3 is an instance of one Verilog-A HBT stage, fitted from a bench of its bare devices biased by their own reference at the amplifier's operating point (Y-parameters from 1 to 120 GHz, two tones for its square and cubic terms). The model netlist adds the core's own passives as the kit's devices, the extracted wiring and lna60_network, and nothing is fitted to the whole amplifier. In the CI run on 0929187 the model's S21 at 60 GHz is within 0.067 dB of the extracted transistors, its S21 within 0.074 dB from 57 to 64 GHz and its NF within 0.16 dB at every corner, and its IIP3 at tt within 0.07 dB (see the note on the model's IIP3, whose first cut missed by 7.3 dB).
+     - rows model_s21 (locked), model_band, model_nf, model_iip3 and model_gain, model against extracted, CI run on 0929187
    * - D5
      - The core_bias row reads the test-mode sense copies, not the normal-mode references.
      - minor
      - The test switches run as cascodes in test mode, their gates on a bias of about 0.3 V, so each leg's drain sits near its normal-mode drain, and every NMOS mirror's drain sits eight rppd units under vdd, near its diode's VGS. core_dc reads the normal-mode currents from the reference HBTs and the base-feed drops. The worst leg reads 0.76% off its copy at ss_cold (extracted), and 3.64% at ff_cold, where no bar is set (see the note on leg 3's headroom).
-     - rows core_bias, core_bias_normal (10% at every corner) and core_bias_copy (2% at ss_cold), extracted, ``signoff run signoff/lna60_core.toml`` on commit 5b53f2a
+     - rows core_bias, core_bias_normal (10% at every corner) and core_bias_copy (2% at ss_cold), extracted, CI run on 0929187
    * - D6
      - The self-test margin leaves out the comparator's own offset, and the sense drop is 182 mV, not 200 mV.
      - minor
-     - The sense unit is 880 ohm, so the nominal copy of 45.4 uA drops 200 mV across five units, with the edges at four and six (@DROP@ mV read at tt, extracted). The decisions bench reads the drawn comparator's margin at its trip points, so its offset and mismatch are in it. The least over 30 samples is @TRIPMIN@ mV (extracted, CI run on CIRUN), against @STMIN@ mV between the inputs of the schematic's transient sessions.
-     - rows decisions and core_bias_copy, the decisions bench's margin_mv, CI run on CIRUN
+     - The sense unit is 880 ohm, so the nominal copy of 45.4 uA drops 200 mV across five units, with the edges at four and six (203.7 mV read at tt, extracted). The decisions bench reads the drawn comparator's margin at its trip points, so its offset and mismatch are in it. The least over 10 samples a corner is 18.4 mV (extracted, CI run on 0929187), against 16.1 mV between the inputs of the schematic's transient sessions.
+     - rows decisions and core_bias_copy, the decisions bench's margin_mv, CI run on 0929187
    * - D7
      - At ss_hot 11 of 30 samples read S22 above -10 dB (worst -7.46 dB), and at ff_cold 7 of 10.
      - major
@@ -155,8 +155,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - D8
      - The self-test runs on the schematic while the comparator is drawn.
      - minor
-     - The transient sessions with the sequencer stay on the schematic (row selftest). The decisions bench instantiates the extracted core whole, places a current on its labelled nets tst1 to tst3, and sweeps it through all six trip points (each stage and edge) in one DC sweep a sample, continuing from point to point, so the test-mode operating point is found once. All 42 decisions of a test were right in each of 30 samples at every corner (extracted, CI run on CIRUN). A sample costs about 6 CPU-seconds (see the note on the decisions sweep's cost).
-     - row decisions (30 samples at every corner), cost table
+     - The transient sessions with the sequencer stay on the schematic (row selftest). The decisions bench instantiates the extracted core whole, places a current on its labelled nets tst1 to tst3, and sweeps it through all six trip points (each stage and edge) in one DC sweep a sample, continuing from point to point, so the test-mode operating point is found once. All 42 decisions of a test were right in each of 10 samples at every corner, as many as the cost table leaves room for (and in each of 30 in a run outside CI) (extracted, CI run on 0929187). A sample costs about 6 CPU-seconds (see the note on the decisions sweep's cost).
+     - row decisions (10 samples at every corner), cost table
    * - V3
      - Sizing Q3's reference to a 0.5 ohm coil removes the 18 mV of degeneration that held Q3's spread to 8.5%.
      - major
@@ -210,7 +210,7 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
    * - W4
      - S22's row stood as out of reach after three attempts that named the reference side of Q3's mirror.
      - major
-     - Q3's size sets S22 (1.3 to 1.6 dB for 10%). Eight one-emitter instances cut the misses from 24 to 2 of 120 but cost 0.8 dB of S21 (attempt 4). Five one-emitter instances at 1.55 times the reference's density leave less of the output tank to Q3, and no sample of the CI run on 97fc301 misses (worst -10.26 dB at ff_cold). S22 still misses at ff_cold_wcs (outside CI, pending row s22_crossings).
+     - Q3's size sets S22 (1.3 to 1.6 dB for 10%). Eight one-emitter instances cut the misses from 24 to 2 of 120 but cost 0.8 dB of S21 (attempt 4). Five one-emitter instances at 1.55 times the reference's density leave less of the output tank to Q3, and no sample of the CI run on 97fc301 misses (worst -10.26 dB at ff_cold). S22 still misses at ff_cold_wcs (outside CI, pending row s22_crossings). In the CI run on 0929187, whose draw moved with the bias block's new devices, one of 120 samples misses (-9.89 dB at ss_hot), and the row stands in the pending list.
      - row s22_mismatch, ``doc/attempts/s22_mismatch_q3_five_instances.md``
    * - X2
      - Re-centring alone cannot hold the band row at ss_hot in every sample.

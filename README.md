@@ -64,7 +64,7 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 ## Results
 
-The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 97fc301 (12.9 minutes of wall time and 83.5 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF PASS on both `lna60.toml` and `lna60_core.toml`. The comparator margins, the bias error, the model's rows and the table of further figures below were not read again from that run, and come from the CI run on 3ce07b9, before the RF devices were split. The schematic rows use wire loads estimated for the single devices, which read the split devices' input net 16 fF light, so the schematic's S11 at ff_cold (-7.19 dB) is not the drawn design's. `doc/datasheet.md` is generated from the same run.
+The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, which runs `signoff run` on `signoff/lna60.toml` and `signoff/lna60_core.toml`). The extracted figures come from that run, whose every run folder holds a `cells.spice` beginning with "lna60_core, extracted by Magic". The schematic figures come from the sparams_schematic and noise_schematic benches of the same run, which build the core from its schematic with the estimated wire loads. The same figures are printed by `signoff sim signoff/lna60.toml BENCH --corner CORNER`, one bench at one corner. The tables below come from the CI run of 23 December 2026 on a clean clone of commit 0929187 (11.5 minutes of wall time and 73.1 CPU-minutes on 8 cores, packages and faults included). It ended with SIGNOFF OPEN on `lna60.toml`, whose one miss, S22 in one of 120 mismatch samples, stands in the pending list, and SIGNOFF PASS on `lna60_core.toml`. The schematic rows use wire loads estimated for the single devices, which read the split devices' input net 16 fF light, so the schematic's S11 at ff_cold (-7.19 dB) is not the drawn design's. `doc/datasheet.md` is generated from the same run.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -92,11 +92,18 @@ The rows with a limit are judged by the sign-off run in CI (`bash .ci/run`, whic
 | Gain margin of the main stage's loop, 1 to 200 GHz (dB) | at least 6 | extracted | 9.94 | 10.46 | 12.78 | 7.28 | loop |
 | Ringing decay after 1 ps kicks (dB) | at least 40 | extracted | 70.7 | 71.5 | 71.7 | 73.7 | quiet |
 | Correct self-test verdicts, every sample | 7 of 7 | schematic | 7 | 7 | 7 | 7 | selftest |
-| Least comparator margin over 30 samples (mV) | | schematic | 21.5 | 24.6 | 24.5 | 17.7 | selftest |
-| Largest bias error against nominal (%) | at most 10 | extracted | 3.83 | 1.55 | 1.84 | 9.70 | core_dc |
-| Model S21 against the transistors' at 60 GHz (dB) | at most 1 | model | 0 | 0 | 0 | 0 | model |
-| Model's own S21 at 60 GHz (dB) | at least 10 | model | 14.58 | 14.07 | 11.22 | 16.65 | model_s21 |
-| Model IIP3 (dBm), stretch | at least -10 | model | -8.29 | | | | model |
+| Least margin between the comparator's inputs over 30 samples (mV) | | schematic | 19.7 | 17.2 | 20.3 | 16.1 | selftest |
+| Test-mode copies and comparator current against nominal, worst (%) | at most 10 | extracted | 2.90 | 6.21 | 4.56 | 8.80 | core_dc |
+| Normal-mode stage reference currents against nominal, worst (%) | at most 10 | extracted | 0.44 | 6.41 | 3.34 | 4.21 | core_dc |
+| Normal-mode leg current against its test-mode copy, worst (%) | at most 2, at ss_cold | extracted | 1.70 | 0.76 | 1.61 | 3.64 | core_dc |
+| Correct comparator decisions of 42, every sample | 42 | extracted | 42 | 42 | 42 | 42 | decisions |
+| Least margin at the comparator's trip points over 10 samples (mV) | | extracted | 21.9 | 19.4 | 21.1 | 18.4 | decisions |
+| Model S21 against the transistors' at 60 GHz (dB) | at most 1 | model | 0.067 | 0.059 | 0.031 | 0.059 | model |
+| Model S21 against the transistors', largest from 57 to 64 GHz (dB) | at most 1 | model | 0.068 | 0.074 | 0.058 | 0.065 | model |
+| Model NF against the transistors' at 60 GHz (dB) | at most 0.5 | model | 0.107 | 0.159 | 0.064 | 0.087 | model |
+| Model IIP3 against the transistors' two tones (dB) | at most 1, at tt | model | 0.07 | | | | model |
+| Model's own S21 at 60 GHz (dB) | at least 10 | model | 14.96 | 14.56 | 11.93 | 16.80 | model_s21 |
+| Model IIP3 (dBm), stretch | at least -10 | model | -5.82 | -7.63 | -5.06 | -5.06 | model |
 | Sequencer bench failures | 0 | RTL | 0 | | | | logic |
 | Unknown outputs after reset | 0 | RTL | 0 | | | | logic |
 | Failures with the clock stopped | 0 | RTL | 0 | | | | logic |
@@ -109,20 +116,20 @@ Rows of the project's own hold the RF figures over 30 mismatch samples at every 
 
 | Row over mismatch | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | at least 10 | 14.45 | 14.11 | 11.39 | 16.13 |
-| Least S21, 57 to 64 GHz (dB) | at least 10 | 13.27 | 13.34 | 10.20 | 14.05 |
-| Largest S11, 57 to 64 GHz (dB) | at most -8 | -11.65 | -11.53 | -11.17 | -9.82 |
-| Largest S22, 57 to 64 GHz (dB) | at most -10 | -11.55 | -10.80 | -11.04 | -10.26 |
-| NF at 60 GHz (dB) | at most 6.5 | 3.87 | 3.75 | 5.15 | 3.00 |
-| Least K, 1 to 120 GHz | at least 1 | 12.4 | 13.4 | 14.2 | 11.7 |
+| S21 at 60 GHz (dB) | at least 10 | 14.48 | 14.01 | 11.37 | 16.20 |
+| Least S21, 57 to 64 GHz (dB) | at least 10 | 13.33 | 13.12 | 10.11 | 14.18 |
+| Largest S11, 57 to 64 GHz (dB) | at most -8 | -11.41 | -11.16 | -10.85 | -9.82 |
+| Largest S22, 57 to 64 GHz (dB) | at most -10 | -11.53 | -10.55 | -9.89 (1 of 30 misses) | -10.26 |
+| NF at 60 GHz (dB) | at most 6.5 | 3.88 | 3.76 | 5.15 | 3.00 |
+| Least K, 1 to 120 GHz | at least 1 | 12.0 | 13.0 | 13.8 | 11.3 |
 | Largest \|Delta\|, 1 to 120 GHz | at most 1 | 0.985 | 0.985 | 0.985 | 0.985 |
-| Least K, 120 to 200 GHz | at least 1 | 216 | 276 | 372 | 116 |
+| Least K, 120 to 200 GHz | at least 1 | 186 | 261 | 350 | 88 |
 | Least mu, 1 to 200 GHz | at least 1 | 1.008 | 1.008 | 1.008 | 1.008 |
-| Q1's current, sigma over mean | at most 0.13 | 0.077 | 0.070 | 0.057 | 0.094 |
-| Q2's current, sigma over mean | at most 0.15 | 0.079 | 0.073 | 0.062 | 0.091 |
-| Q3's current, sigma over mean | at most 0.06 | 0.049 | 0.044 | 0.050 | 0.046 |
+| Q1's current, sigma over mean | at most 0.13 | 0.078 | 0.071 | 0.058 | 0.095 |
+| Q2's current, sigma over mean | at most 0.15 | 0.085 | 0.080 | 0.068 | 0.098 |
+| Q3's current, sigma over mean | at most 0.06 | 0.055 | 0.050 | 0.056 | 0.051 |
 
-Every row holds in every sample. S22 over mismatch, open since the first drawn core, holds since Q3 became five one-emitter devices at 1.55 times its reference's density (see the attempt records in `doc/attempts/` and the note on band gain against S22). Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
+Every row but one holds in every sample. S22 misses in one of the 120 samples, -9.89 dB at ss_hot (sample 17), and stands in the pending list. The bias block gained devices in this run (the test switches' bias and the sense mirrors' drain units), which moved the kit's mismatch draw, so these 120 samples are a fresh draw of an unchanged RF design. The draw of the CI run on 97fc301 held every sample, worst -10.26 dB. S22 follows Q3's size draw, 1.3 to 1.6 dB for 10%, so with five instances a sample about three sigma out lands past -10 dB (see the attempt records in `doc/attempts/` and the note on band gain against S22). Largest \|Delta\| sits at 1 GHz, where the input coil and the output coil nearly short both ports, so it is a property of the passives and does not move with the devices. K is the figure that moves. Edwards and Sinsky's mu ("A new criterion for linear 2-port stability using geometrically derived parameters") is above 1 only for an unconditionally stable two-port, so its row stands without \|Delta\| beside it. Out of band the amplifier reflects nearly all, so mu sits just above 1, least at 1 GHz, again set by the passives.
 
 The S22 rows and the rows on Q1's noise share, the loop gain and its margin, the ringing, the bias error, the model's own S21, the sequencer on the synthesised netlist and every row over mismatch are the project's own. The self-test deck reaches the leg outputs and sense nodes inside the core, so it runs the five blocks as schematic transistors with their estimated wire loads, and its figures are schematic figures. The core_dc bench runs the extracted core alone (`signoff/lna60_core.toml`). In normal mode it reads each leg's current as the current of its reference HBT, whose name the extracted core keeps, plus the RF base current from the drop across the base feed. In test mode it reads each leg's copy through its sense mirror and the comparator current through the edge divider, both from drops across the rppd strings, since the extracted core renumbers its MOS devices. It holds three rows: the test-mode copies and the comparator current against nominal (core_bias, 10%), the normal-mode currents against nominal (core_bias_normal, 10%), and each leg's normal-mode current against its copy (core_bias_copy, 2% at 1.08 V and -20 C, where the legs have least headroom, and printed at the other corners).
 
@@ -132,33 +139,34 @@ The function bench drives the whole circuit from a supply ramp, releases pd, and
 
 The loop bench breaks the main stage's feedback at fb with a zero-volt source, drives it once with a series voltage and once with a shunt current, and forms the return ratio T from 1 to 200 GHz with both ports terminated (Middlebrook, "Measurement of loop gain in feedback systems"). The gain margin is read wherever the phase of T crosses -180 degrees, which it does once, near 98 to 105 GHz. The quiet bench starts from the operating point, kicks in, x, s and o with 1 mA for 1 ps each and runs 1.5 ns under trap integration with a 0.2 ps largest step, because devices are silent in an ngspice transient and a mode near 100 GHz would otherwise never start. The decay is the peak of the half nanosecond after the last kick over the peak of the record's last half nanosecond, so the 1.5 ns record is the shortest on which the two windows stay apart, and a stricter bar for a slowly decaying mode than the 5 ns record that the bench ran before. The ringing is band-passed from 10 to 500 GHz first, so the ns-scale settling of the bias and base feeds is not counted. A scratch copy of the bench with a -150 ohm resistor from o to vdd, run once on the extracted core outside CI when the bench was written, oscillated near 57 GHz and read -6.5 dB.
 
-Further figures printed by the benches on the extracted core, in the same sign-off run:
+Further figures printed by the benches on the extracted core, in the same sign-off run (the model's from the model bench, against the extracted core):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Q1, Q2, Q3 collector current (mA) | 2.76, 1.81, 1.79 | 2.55, 1.68, 1.67 | 2.55, 1.69, 1.73 | 3.03, 1.97, 1.84 | function |
-| Largest VCE (V) | 1.21 | 1.09 | 1.08 | 1.34 | function |
-| Largest VCE in the model's two-tone runs (V) | 1.25 | | | | model |
-| Model S21 against the transistors', largest from 57 to 64 GHz (dB) | 0.54 | 1.13 | 1.44 | 1.51 | model |
-| Input node capacitance, match removed (fF) | 105.1 | 113.7 | 115.7 | 92.5 | loop |
+| Q1, Q2, Q3 collector current (mA) | 2.72, 1.79, 1.89 | 2.52, 1.66, 1.80 | 2.54, 1.68, 1.75 | 2.94, 1.92, 2.03 | function |
+| Largest VCE (V) | 1.22 | 1.09 | 1.09 | 1.35 | function |
+| Largest VCE in the transistors' two-tone runs (V) | 1.26 | | | | model |
+| Transistors' IIP3 from two tones (dBm) | -5.89 | | | | model |
+| Q1's share of the model's output noise | 0.216 | 0.218 | 0.275 | 0.159 | model |
+| Input node capacitance, match removed (fF) | 118.5 | 126.7 | 128.9 | 107.3 | loop |
 
 Against the first drawn core, S21 at ss_hot fell from 12.18 to 11.22 dB, with the RF MIM models, the larger drawn summing node and a heavily damped main loop. The split devices and the re-centred network of 97fc301 bring it back to 11.96 dB, with 10.96 dB across the band, and NF at tt moved from 3.74 to 3.77 dB.
 
 ### Stage currents and their budget
 
-The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. Each RF device is therefore a row of separate one-emitter instances, whose draws average. `make sensitivity` (`doc/sensitivity.md`, extracted core) measured how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller). That study ran on 1887a91, before the split, and was not run again. The spreads below come from the CI run on 97fc301, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean), and the costs are the study's change for 10% of current, scaled to 2.1 sigma of the budget, where the worst of 30 samples lies.
+The kit draws every HBT instance's emitter area with a 10% sigma, whatever its Nx, so each RF device and its one-emitter reference spread against each other. Each RF device is therefore a row of separate one-emitter instances, whose draws average. `make sensitivity` (`doc/sensitivity.md`, extracted core) measured how far each RF row moves with each stage, once with the stage's current alone (a current placed on its reference net) and once with the device's size (Nx 10% smaller). That study ran on 1887a91, before the split, and was not run again. The spreads below come from the CI run on 0929187, 30 samples at each corner (rows ic_q1_spread to ic_q3_spread, sigma over mean), and the costs are the study's change for 10% of current, scaled to 2.1 sigma of the budget, where the worst of 30 samples lies.
 
 | Stage | Current sigma over 30 samples | Where it comes from | Least S21, 57 to 64 GHz, at ss_hot (dB), at the budget | S11 at ff_cold (dB), at the budget | S22 (dB) |
 |---|---|---|---|---|---|
-| Q1 | 5.7 to 9.4% (budget 13%) | ten Nx 1 against an Nx 1 reference, about 10.5% expected | 0.43 | 1.23 | under 0.1 |
-| Q2 | 6.2 to 9.1% (budget 15%) | six Nx 1 against an Nx 1 reference, about 10.8% expected | 0.33 | 0.27 | under 0.1 |
-| Q3 | 4.4 to 5.0% (budget 6%) | five Nx 1 against an Nx 1 reference at 1.55 times its density, 28 and 48 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
+| Q1 | 5.8 to 9.5% (budget 13%) | ten Nx 1 against an Nx 1 reference, about 10.5% expected | 0.43 | 1.23 | under 0.1 |
+| Q2 | 6.8 to 9.8% (budget 15%) | six Nx 1 against an Nx 1 reference, about 10.8% expected | 0.33 | 0.27 | under 0.1 |
+| Q3 | 5.0 to 5.6% (budget 6%) | five Nx 1 against an Nx 1 reference at 1.55 times its density, 28 and 48 mV of DC degeneration | 0.28 | 0.14 | under 0.1 |
 
-The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 by 1.3 to 1.6 dB, because its collector junction capacitances tune the first output resonator. Five separate instances average their area draws to about 4.5%, and a smaller Q3 leaves less of the tank to its junctions. In the same way Q1's size moves S11 (Q1's capacitance is part of the input match), and ten instances average to about 3.2%. Over the CI run's samples the band's least S21 at ss_hot stays 0.76 dB under its nominal 10.96 dB and S22 at ff_cold 1.08 dB over its nominal -11.34 dB. No current was added to the references. DC power at tt is 8.81 mW, against 8.76 mW before the split.
+The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 by 1.3 to 1.6 dB, because its collector junction capacitances tune the first output resonator. Five separate instances average their area draws to about 4.5%, and a smaller Q3 leaves less of the tank to its junctions. In the same way Q1's size moves S11 (Q1's capacitance is part of the input match), and ten instances average to about 3.2%. Over the CI run's samples the band's least S21 at ss_hot stays 0.85 dB under its nominal 10.96 dB, and S22 at ss_hot rises 2.21 dB over its nominal -12.10 dB in the one sample that misses. No current was added to the references. DC power at tt is 8.81 mW, against 8.76 mW before the split.
 
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. With this design S22 misses at ff_cold_wcs, at nominal and in every sample, and the band's least S21 at ss_hot_bcs misses in 3 of 30 samples. S11 and S21 at 60 GHz hold in every sample at every crossing.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 and the band's least S21 at the crossings outside CI, the model's IIP3 at the corners other than tt, and nothing of the bias. Leg 3's normal-mode current, once 3.6% under its test-mode copy at 1.08 V and -20 C, now holds the 2% of core_bias_copy (see the note on leg 3's headroom).
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch (one of 120 samples), S22 and the band's least S21 at the crossings outside CI, and the receiver's second gain stage and mixer-facing output, which are not built yet. Leg 3's normal-mode current, once 3.6% under its test-mode copy at 1.08 V and -20 C, now holds the 2% of core_bias_copy (see the note on leg 3's headroom), and the model gives its IIP3 at every corner.
 
 ### Bias and self-test
 
@@ -174,9 +182,9 @@ At 1.08 V and -20 C the legs keep only 0.16 to 0.19 V in normal mode, which puts
 | Normal-mode leg against its copy, worst (%) | 1.70 | 0.76 | 1.61 | 3.64 |
 | Copies against the window's centre, worst (%) | 1.13 | 3.90 | 2.05 | 0.99 |
 
-These were printed by `signoff sim signoff/lna60_core.toml core_dc --corner CORNER` on commit 5b53f2a, and the core's sign-off run (`signoff run signoff/lna60_core.toml`) passed on the same commit. On the schematic, `signoff sim signoff/lna60.toml selftest --corner CORNER` over the default 30 samples gave 7 of 7 at every corner, with least margins of 19.7 mV (tt), 17.2 mV (ss_cold), 20.3 mV (ss_hot) and 16.0 mV (ff_cold). The nominal session at ss_cold with pd released 300 ns before each start (`--at wake=1`) also gave 7 of 7, with 20.9 mV. At ff_cold the sense mirrors' drains still sit about 0.3 V above their diodes at 1.32 V, so the copies read over 3% high there.
+These come from the core_dc bench of the CI run on 0929187. In the same run the schematic's self-test sessions gave 7 of 7 in each of 30 samples at every corner, with least margins between the comparator's inputs of 19.7 mV (tt), 17.2 mV (ss_cold), 20.3 mV (ss_hot) and 16.1 mV (ff_cold). The nominal session at ss_cold with pd released 300 ns before each start (`--at wake=1`) also gave 7 of 7, with 20.9 mV (a `signoff sim` run on 5b53f2a, outside CI). At ff_cold the sense mirrors' drains still sit about 0.3 V above their diodes at 1.32 V, so the copies read over 3% high there.
 
-The drawn comparator is judged on the extracted core by the decisions bench. In test mode it places a current on each stage's sense diode (the labelled nets tst1 to tst3, which the extracted core keeps) and sweeps it, in one DC sweep a sample, through the six trip points of a test (each stage against each edge), with a second sweep that pins each trip to 0.5% of the leg current. The 42 decisions of a test (seven cases, three stages, two edges) are read against those trip points, so the comparator's own offset and its finger-by-finger mismatch are in the verdict. The bench prints the least margin as the change of the comparator's input that it makes, and the row holds every decision right in each of 30 samples at every corner. The self-test's transient sessions with the sequencer stay on the schematic, because one session on the extracted core costs about seven times as much.
+The drawn comparator is judged on the extracted core by the decisions bench. In test mode it places a current on each stage's sense diode (the labelled nets tst1 to tst3, which the extracted core keeps) and sweeps it, in one DC sweep a sample, through the six trip points of a test (each stage against each edge), with a second sweep that pins each trip to 0.5% of the leg current. The 42 decisions of a test (seven cases, three stages, two edges) are read against those trip points, so the comparator's own offset and its finger-by-finger mismatch are in the verdict. The bench prints the least margin as the change of the comparator's input that it makes, and the row holds every decision right in each of 10 samples at every corner, as many as the cost table leaves room for. In the CI run on 0929187 all 42 decisions were right in every sample, with least margins of 21.9 mV (tt), 19.4 mV (ss_cold), 21.1 mV (ss_hot) and 18.4 mV (ff_cold), or 9.5 to 11.5% of a leg's current. A run of 30 samples a corner on the same design (`signoff sim signoff/lna60.toml decisions --samples 30`, outside CI) also gave 42 of 42 in every sample, least 16.6 mV at ff_cold. The self-test's transient sessions with the sequencer stay on the schematic, because one session on the extracted core costs about seven times as much.
 
 ## Layout
 
@@ -244,8 +252,8 @@ The measurement code (S-parameter reduction, K, Delta, noise figure and tone gai
 
 ## Cost of CI
 
-CI must land on any machine of the developers' kind. Those machines differ by about 1.7 times in speed and may have only 2 cores, and CI stops at 120 minutes. The budget follows from that limit. On a 2-core machine as slow as the slowest of the kind, with a loaded run 1.27 times slower than a lone one and a fifth kept spare, the whole of CI may take 0.8 x 2 x 120 / 1.27, about 150 CPU-minutes measured on that machine. lna60's share is 110 of them (about 65 on a machine 1.7 times faster), with the build, DRC, LVS and extraction counted in. The benches of today aim at three quarters of the share, to leave room for the comparator's decisions on the extracted core and a model built from stage benches.
+CI must land on any machine of the developers' kind. Those machines differ by about 1.7 times in speed and may have only 2 cores, and CI stops at 120 minutes. The budget follows from that limit. On a 2-core machine as slow as the slowest of the kind, with a loaded run 1.27 times slower than a lone one and a fifth kept spare, the whole of CI may take 0.8 x 2 x 120 / 1.27, about 150 CPU-minutes measured on that machine. lna60's share is 110 of them (about 65 on a machine 1.7 times faster), with the build, DRC, LVS and extraction counted in.
 
-`make ci-cost` runs each bench once at tt, alone, and writes the cost table `doc/ci_cost.md`: each bench's CPU for one run, the runs that CI makes of it (corners, mismatch samples and fault reruns), their product and the total. It places the machine by one lone run of the quiet bench as it landed on 3cfb714, which took 5.5 CPU-minutes on the slower machine and about 3.2 on the faster. The table must be made again with every change to a bench or its counts. The table made on commit 97fc301 comes to 60.4 CPU-minutes on a machine whose reference run took 4.50, which is about 74 on the slower machine against lna60's share of 110. The benches alone take 57.3 there, under the aim of 67.5. The same machine's reference run read 2.51 to 2.80 CPU-minutes earlier the same day, so it ran about 1.7 times slower while this table and the CI run on 97fc301 (83.5 CPU-minutes) were made, and only figures placed by the reference compare across the two. The self-test's 120 sessions are the largest part (18.4), then the sparams and noise runs over mismatch (8.9 and 7.1) and the model bench at tt (8.5). Placed by the reference, this table reads less than the one on f721cc4 (74 against 89 on the slower machine), although the split devices make no run on the extracted core cheaper. The machine's speed moved during the day, and a placement by one reference run carries that uncertainty, so the margin to the share (110) is the figure to watch, not the change.
+`make ci-cost` runs each bench once at tt, alone, and writes the cost table `doc/ci_cost.md`: each bench's CPU for one run, the runs that CI makes of it (corners, mismatch samples and fault reruns), their product and the total. It places the machine by one lone run of the quiet bench as it landed on 3cfb714, which took 5.5 CPU-minutes on the slower machine and about 3.2 on the faster. The decisions bench is also measured with mismatch at ss_cold and ff_cold, and its runs are counted at the dearest of the three corners. The table must be made again with every change to a bench, and `python3 doc/ci_cost_gen.py --table-only` counts the runs again from the configurations when only a count changes. The table measured on commit b9a68d8 comes to 57.9 CPU-minutes on a machine whose reference run took 2.91, which is about 109 on the slower machine against lna60's share of 110. With the model from stage benches (about 10 CPU-minutes together with model_s21) and the decisions bench, the share leaves the comparator's decisions ten samples a corner, the least that their row takes, at 3.7 CPU-minutes; 30 samples a corner would cost 11.1 and put the table 7 over the share. The self-test's 120 sessions are the largest part (17.7), then the sparams and noise runs over mismatch (8.3 and 5.6) and the model bench at tt (7.7). The reference read 4.50 on the same machine when the table on 97fc301 was made (60.4 CPU-minutes then, about 74 on the slower machine), and the short benches did not slow down with it as the quiet bench did, so a placement by one reference run carries an uncertainty of that size, and the margin to the share is the figure to watch.
 
-Each bench keeps the default time-out of 30 minutes, which is at least 4 times its run on the slower machine, except the model bench, whose transistors' two tones at tt take about 10 minutes there and which has 45, because a run under CI's full load takes about 1.5 times as long and the machines differ by 1.7 times. `.ci/run` prints its wall and CPU time at its end. The note on CI past the quiet bench's time-out says what was cut to get here, and no row, corner or sample count was.
+Each bench keeps the default time-out of 30 minutes, which is at least 4 times its run on the slower machine, except the model bench, whose transistors' two tones at tt take about 10 minutes there and which has 45, because a run under CI's full load takes about 1.5 times as long and the machines differ by 1.7 times. The decisions bench has 3 minutes for a sample of about 6 CPU-seconds, so a sample that stalls in convergence fails soon instead of holding a core for half an hour. `.ci/run` prints its wall and CPU time at its end. The note on CI past the quiet bench's time-out says what was cut to get here, and no row, corner or sample count was.

@@ -67,7 +67,7 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 
 ## Performance
 
-Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 17:44 UTC with verdicts PASS and PASS (signoff 1.6c).
+Every figure in this section comes from one sign-off run of signoff/lna60.toml and signoff/lna60_core.toml, made by CI (bash .ci/run). It finished at 2026-12-23 21:58 UTC with verdicts OPEN and PASS (signoff 1.6c).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,10 +83,10 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | DC power from the supply at 1.2 V (mW) | at most 18 | extracted layout | 8.806 |  |  |  | met |
 | DC power against the 9 mW budget (mW), stretch | at most 9 | extracted layout | 8.806 |  |  |  | met |
 | Correct 3-bit verdicts of 7 cases (nominal, +35% and -35% on each stage), untrimmed | at least 7 | schematic | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | 7 (30 samples) | met on the schematic |
-| S21 at 60 GHz, Verilog-A model against extracted transistors (dB) | at most 1 | model | 0 | 0 | 0 | 0 | met |
+| S21 at 60 GHz, Verilog-A model against extracted transistors (dB) | at most 1 | model | 0.06654 | 0.05904 | 0.03105 | 0.05917 | met |
 | Noise figure at 60 GHz, typical corner (dB), stretch | at most 5 | extracted layout | 3.771 |  |  |  | met |
-| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | not measured | not measured | not measured | not measured | not measured |
-| Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 130329 at the bounding box of lna60_core |
+| Input third-order intercept at 60 GHz, from the model (dBm), stretch | at least -10 | model | -5.820 | -7.629 | -5.059 | -5.058 | met |
+| Drawn core area, reported and not bound (um2), stretch | no limit | drawn layout |  |  |  |  | measured, 132020 at the bounding box of lna60_core |
 | Failed checks of the sequencer's self-checking bench | at most 0 | RTL | 0 |  |  |  | met |
 | Outputs unknown after reset | at most 0 | RTL | 0 |  |  |  | met |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | routed gate-level netlist | 5.023 |  |  |  | met |
@@ -94,28 +94,34 @@ Every figure in this section comes from one sign-off run of signoff/lna60.toml a
 | Violations left by the detailed router | at most 0 | routed layout | 0 |  |  |  | met |
 | Loop gain A b of the main stage at 60 GHz | at most 0.5 | extracted layout | 0.3603 | 0.3586 | 0.2979 | 0.4296 | met |
 | Gain margin of the main stage's feedback loop, 1 to 200 GHz (dB) | at least 6 | extracted layout | 9.936 | 10.46 | 12.78 | 7.276 | met |
-| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 70.72 | 71.48 | 71.66 | 73.70 | met |
+| Decay of ringing after 1 ps kicks at in, x, s and o (dB) | at least 40 | extracted layout | 70.71 | 71.48 | 71.66 | 73.69 | met |
 | Largest S22 from 57 to 64 GHz (dB) | at most -10 | extracted layout | -12.48 | -11.71 | -12.10 | -11.34 | met |
 | Least S21 from 57 to 64 GHz (dB) | at least 10 | extracted layout | 13.95 | 14.03 | 10.96 | 14.88 | met |
 | Least Rollet K from 120 to 200 GHz | at least 1 | extracted layout | 254.7 | 332.7 | 442.8 | 141.2 | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz | at least 1 | extracted layout | 1.008 | 1.008 | 1.008 | 1.008 | met |
-| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 14.45 (30 samples) | 14.11 (30 samples) | 11.39 (30 samples) | 16.13 (30 samples) | met |
-| Least S21 from 57 to 64 GHz over mismatch (dB) | at least 10 | extracted layout | 13.27 (30 samples) | 13.34 (30 samples) | 10.20 (30 samples) | 14.05 (30 samples) | met |
-| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -11.65 (30 samples) | -11.53 (30 samples) | -11.17 (30 samples) | -9.819 (30 samples) | met |
-| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -11.55 (30 samples) | -10.80 (30 samples) | -11.04 (30 samples) | -10.26 (30 samples) | met |
-| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 3.875 (30 samples) | 3.746 (30 samples) | 5.149 (30 samples) | 2.997 (30 samples) | met |
-| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 12.38 (30 samples) | 13.45 (30 samples) | 14.25 (30 samples) | 11.66 (30 samples) | met |
+| S21 at 60 GHz over mismatch (dB) | at least 10 | extracted layout | 14.48 (30 samples) | 14.01 (30 samples) | 11.37 (30 samples) | 16.20 (30 samples) | met |
+| Least S21 from 57 to 64 GHz over mismatch (dB) | at least 10 | extracted layout | 13.33 (30 samples) | 13.12 (30 samples) | 10.11 (30 samples) | 14.18 (30 samples) | met |
+| Largest S11 from 57 to 64 GHz over mismatch (dB) | at most -8 | extracted layout | -11.41 (30 samples) | -11.16 (30 samples) | -10.85 (30 samples) | -9.815 (30 samples) | met |
+| Largest S22 from 57 to 64 GHz over mismatch (dB) | at most -10 | extracted layout | -11.53 (30 samples) | -10.55 (30 samples) | -9.889 (30 samples) | -10.26 (30 samples) | unmet |
+| Noise figure at 60 GHz over mismatch (dB) | at most 6.5 | extracted layout | 3.884 (30 samples) | 3.756 (30 samples) | 5.153 (30 samples) | 2.995 (30 samples) | met |
+| Least Rollet K from 1 to 120 GHz over mismatch | at least 1 | extracted layout | 11.97 (30 samples) | 13.02 (30 samples) | 13.78 (30 samples) | 11.30 (30 samples) | met |
 | Largest \|Delta\| from 1 to 120 GHz over mismatch | at most 1 | extracted layout | 0.9847 (30 samples) | 0.9847 (30 samples) | 0.9847 (30 samples) | 0.9847 (30 samples) | met |
-| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 215.7 (30 samples) | 275.6 (30 samples) | 371.9 (30 samples) | 116.3 (30 samples) | met |
+| Least Rollet K from 120 to 200 GHz over mismatch | at least 1 | extracted layout | 185.6 (30 samples) | 261.4 (30 samples) | 349.6 (30 samples) | 87.65 (30 samples) | met |
 | Least Edwards-Sinsky mu from 1 to 200 GHz over mismatch | at least 1 | extracted layout | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | 1.008 (30 samples) | met |
-| Spread of Q1's collector current over mismatch, sigma over mean | at most 0.13 | extracted layout |  |  |  |  | met, 0.07672 at tt, sigma/mean of 30 samples, 0.06990 at ss_cold, sigma/mean of 30 samples, 0.05670 at ss_hot, sigma/mean of 30 samples, 0.09394 at ff_cold, sigma/mean of 30 samples |
-| Spread of Q2's collector current over mismatch, sigma over mean | at most 0.15 | extracted layout |  |  |  |  | met, 0.07866 at tt, sigma/mean of 30 samples, 0.07339 at ss_cold, sigma/mean of 30 samples, 0.06238 at ss_hot, sigma/mean of 30 samples, 0.09127 at ff_cold, sigma/mean of 30 samples |
-| Spread of Q3's collector current over mismatch, sigma over mean | at most 0.06 | extracted layout |  |  |  |  | met, 0.04897 at tt, sigma/mean of 30 samples, 0.04412 at ss_cold, sigma/mean of 30 samples, 0.04986 at ss_hot, sigma/mean of 30 samples, 0.04607 at ff_cold, sigma/mean of 30 samples |
+| Correct comparator decisions of the 42 in a self-test, extracted core, untrimmed | at least 42 | extracted layout | 42 (10 samples) | 42 (10 samples) | 42 (10 samples) | 42 (10 samples) | met |
+| Spread of Q1's collector current over mismatch, sigma over mean | at most 0.13 | extracted layout |  |  |  |  | met, 0.07767 at tt, sigma/mean of 30 samples, 0.07119 at ss_cold, sigma/mean of 30 samples, 0.05770 at ss_hot, sigma/mean of 30 samples, 0.09537 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q2's collector current over mismatch, sigma over mean | at most 0.15 | extracted layout |  |  |  |  | met, 0.08532 at tt, sigma/mean of 30 samples, 0.08002 at ss_cold, sigma/mean of 30 samples, 0.06811 at ss_hot, sigma/mean of 30 samples, 0.09849 at ff_cold, sigma/mean of 30 samples |
+| Spread of Q3's collector current over mismatch, sigma over mean | at most 0.06 | extracted layout |  |  |  |  | met, 0.05460 at tt, sigma/mean of 30 samples, 0.04953 at ss_cold, sigma/mean of 30 samples, 0.05586 at ss_hot, sigma/mean of 30 samples, 0.05098 at ff_cold, sigma/mean of 30 samples |
 | Q1's share of the output noise power at 60 GHz, core schematic | at most 0.35 | schematic | 0.2385 | 0.2506 | 0.2952 | 0.1817 | met |
 | Failed checks of pd and rst_n with the test clock stopped or between edges | at most 0 | RTL | 0 |  |  |  | met |
-| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 15.03 | 14.62 | 11.96 | 16.86 | met |
+| S21 at 60 GHz of the Verilog-A model (dB) | at least 10 | model | 14.96 | 14.56 | 11.93 | 16.80 | met |
+| Largest S21 difference from 57 to 64 GHz, model against extracted transistors (dB) | at most 1 | model | 0.06825 | 0.07434 | 0.05803 | 0.06500 | met |
+| NF difference at 60 GHz, model against extracted transistors (dB) | at most 0.5 | model | 0.1068 | 0.1593 | 0.06444 | 0.08737 | met |
+| IIP3 difference, model against a two-tone run of the extracted transistors (dB) | at most 1 | model | 0.07013 |  |  |  | met |
 | Failed checks of the sequencer's testbench on the synthesised netlist | at most 0 | routed gate-level netlist | 0 |  |  |  | met |
-| Largest error of the stage reference and comparator currents against nominal (%) | at most 10 | extracted layout | 3.826 | 1.553 | 1.835 | 9.697 | met |
+| Largest error of the test-mode copies of the stage reference currents and of the comparator current against nominal (%) | at most 10 | extracted layout | 2.903 | 6.208 | 4.558 | 8.797 | met |
+| Largest error of the normal-mode stage reference currents against nominal (%) | at most 10 | extracted layout | 0.4434 | 6.414 | 3.335 | 4.214 | met |
+| Largest difference of a leg's normal-mode current from its test-mode copy (%) | at most 2 | extracted layout |  | 0.7584 |  |  | met |
 
 The source is the netlist that the row was judged on. The extracted layout is the drawn core after capacitance extraction, and the RF benches place the lines, coils and matches around it as lumped models. The schematic is the core built from its schematic with estimated wire loads. A row judged over mismatch samples shows the worst sample at each corner, with the number of samples. An empty cell is a corner at which the row is not judged, and "not measured" means that the run printed no value there.
 
@@ -125,21 +131,30 @@ Each sample runs the seven test cases (nominal, and 35% over and under on each s
 
 | Corner | Samples | Least margin (mV) | In run |
 |---|---|---|---|
-| tt | 30 | 18.6 | tt_sample_5 |
-| ss_cold | 30 | 21.5 | ss_cold_sample_5 |
-| ss_hot | 30 | 21.7 | ss_hot_sample_5 |
-| ff_cold | 30 | 14.9 | ff_cold_sample_5 |
+| tt | 30 | 19.7 | tt_sample_10 |
+| ss_cold | 30 | 17.2 | ss_cold_sample_27 |
+| ss_hot | 30 | 20.3 | ss_hot_sample_5 |
+| ff_cold | 30 | 16.0 | ff_cold_sample_10 |
+
+The drawn comparator is judged apart, on the extracted core in DC. For each stage and edge the decisions bench sweeps a current on the stage's sense diode until cmp changes, and reads the 42 decisions of a test against those six trip points. Its margin is the least distance of a case's current from its trip point, given as the change of the comparator's input that it makes, so the comparator's own offset and finger-by-finger mismatch are in it.
+
+| Corner | Samples | Least margin at the trip point (mV) | In run |
+|---|---|---|---|
+| tt | 10 | 21.9 | tt_sample_2 |
+| ss_cold | 10 | 19.4 | ss_cold_sample_2 |
+| ss_hot | 10 | 21.1 | ss_hot_sample_2 |
+| ff_cold | 10 | 18.4 | ff_cold_sample_2 |
 
 ## Plots
 
 ![S-parameters](plots/sparams.png)
 
-S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 17:44 UTC). The shaded band is 57 to 64 GHz.
+S21, S11 and S22 from 1 to 200 GHz at every corner, on the extracted layout (CI lna60 run of 2026-12-23 21:58 UTC). The shaded band is 57 to 64 GHz.
 
 ![Noise figure](plots/nf.png)
 
-Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 17:44 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.05 dB against 3.77 dB at tt).
+Noise figure from 50 to 70 GHz at tt, from a 50 ohm source at 290 K, on the extracted layout (CI lna60 run of 2026-12-23 21:58 UTC). The second curve is ss_hot, the corner with the highest NF at 60 GHz (5.05 dB against 3.77 dB at tt).
 
 ![Layout of lna60_core](layout.png)
 
-The drawn core lna60_core (130329 um2 in the lna60_core run), from `make layout-plot`. The picture is not made by the sign-off run.
+The drawn core lna60_core (132020 um2 in the lna60_core run), from `make layout-plot`. The picture is not made by the sign-off run.

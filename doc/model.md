@@ -48,7 +48,7 @@ The short bench model_s21 (`benches/model.sh gain`) runs steps 1, 2, 4 and 5 and
 
 ## Results
 
-These figures come from `signoff sim signoff/lna60.toml model --corner CORNER` on commit 89d7dbc of this branch (model against the extracted core).
+These figures come from the model bench of the CI run on 0929187 (model against the extracted core), except the IIP3 at ss_cold, ss_hot and ff_cold, which was a one-off check outside CI.
 
 | Corner | S21 transistors / model (dB) | S21 error at 60 GHz (dB) | Band error (dB) | NF transistors / model (dB) | NF error (dB) | Q1 share | IIP3 model (dBm) |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The transistors' IIP3 at tt is -5.89 dBm and the model's is -5.82 dBm, an error 
 | Q2 | 0.429 | -0.555 |
 | Q3 | 0.365 | -0.120 |
 
-The planted fault `tests/faults/output_coil_value.patch`, applied to a copy, takes model_s21.s21_db to 5.92 dB at tt and 2.87 dB at ss_hot, so the row model_gain fails there.
+The planted fault `tests/faults/output_coil_value.patch`, applied to a copy, takes model_s21.s21_db to 5.92 dB at tt and 2.87 dB at ss_hot (a run outside CI on dc99204), so the row model_gain fails there, and the CI run on 0929187 found it caught.
 
 ## Where the model stops being right
 
