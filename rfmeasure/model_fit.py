@@ -355,36 +355,29 @@ def fit_quadratic(parameters, records):
     return sign * magnitude
 
 
-def stage_second_order_slope(records):
-    """Growth of a stage's second-order products in dB per dB of base drive between its lowest and highest run."""
+def product_slope(records, products, order, name):
+    """Growth of a stage's products in dB per dB of base drive between its lowest and highest run,
+    which must lie within half a dB per dB of the order of a low-level term."""
     levels = []
     for _frequencies, drive, current in records:
         tone = np.mean([abs(drive["low"]) ** 2, abs(drive["high"]) ** 2])
-        product = np.mean([abs(current["difference"]) ** 2, abs(current["sum"]) ** 2])
+        product = np.mean([abs(current[key]) ** 2 for key in products])
         levels.append((10 * np.log10(tone), 10 * np.log10(product)))
     levels.sort()
     if len(levels) < 2 or levels[-1][0] - levels[0][0] < 1:
-        raise MeasurementError("the slope of the second-order products needs two runs at least 1 dB apart")
+        raise MeasurementError(f"the slope of {name} needs two runs at least 1 dB apart")
     slope = (levels[-1][1] - levels[0][1]) / (levels[-1][0] - levels[0][0])
-    if not 1.5 <= slope <= 2.5:
-        raise MeasurementError(f"the second-order products grow {slope:.2f} dB per dB between the stage's runs, far from 2, so they are not a square term at low level")
+    if not order - 0.5 <= slope <= order + 0.5:
+        raise MeasurementError(f"{name} grows {slope:.2f} dB per dB between the stage's runs, far from {order}, so it is not a term of order {order} at low level")
     return slope
+
+
+def stage_second_order_slope(records):
+    return product_slope(records, ("difference", "sum"), 2, "the second-order products")
 
 
 def stage_im3_slope(records):
-    """Growth of a stage's IM3 in dB per dB of base drive between its lowest and highest run."""
-    levels = []
-    for _frequencies, drive, current in records:
-        tone = np.mean([abs(drive["low"]) ** 2, abs(drive["high"]) ** 2])
-        im3 = np.mean([abs(current["im3_low"]) ** 2, abs(current["im3_high"]) ** 2])
-        levels.append((10 * np.log10(tone), 10 * np.log10(im3)))
-    levels.sort()
-    if len(levels) < 2 or levels[-1][0] - levels[0][0] < 1:
-        raise MeasurementError("the slope of IM3 needs two runs at least 1 dB apart")
-    slope = (levels[-1][1] - levels[0][1]) / (levels[-1][0] - levels[0][0])
-    if not 2.5 <= slope <= 3.5:
-        raise MeasurementError(f"IM3 grows {slope:.2f} dB per dB between the stage's runs, far from 3, so it is not a cubic term at low level")
-    return slope
+    return product_slope(records, ("im3_low", "im3_high"), 3, "IM3")
 
 
 # Parameter file

@@ -7,3 +7,5 @@ Q3's 50 mV of DC degeneration cut Q3's spread to about 5% (sigma 0.107 mA at ff_
 The cause named above was wrong. `make sensitivity` moved each stage's current alone by 10%, with a current placed on its reference net of the extracted core, and S22 moved by under 0.03 dB for any stage. Shrinking Q3's Nx by 10% instead, as its area draw does, moved S22 by 1.3 to 1.6 dB at tt, ss_cold and ff_cold, because Q3's collector junction capacitances tune the first output resonator. The correlation with Q3's current seen on the schematic came from Q3's area, which sets both. The two- and four-instance splits were not retuned for the extra collector capacitance that splitting adds, so their nominal S22 moved and their worst samples with it.
 
 The row holds since Q3 became five one-emitter instances at 1.55 times its reference's density, with the output network retuned (commit 97fc301). In the CI run on that commit no sample of 120 misses, and the worst reads -10.26 dB at ff_cold (extracted). The record of that change stands beside the attempts in `doc/attempts/`.
+
+The margin was thinner than that draw showed. The cascoded test switches and the sense mirrors' drain units added devices to the bias block, which moved the kit's mismatch draw, and in the CI run on 0929187 one sample of 120 misses, -9.89 dB at ss_hot (sample 17, extracted), with the RF design unchanged. Q3's five instances leave its size a sigma of about 4.5%, which moves S22 by 0.6 to 0.7 dB, and nominal S22 at ss_hot sits 2.1 dB under the bar, so a sample about three sigma out misses. The row stands in the pending list until the output match is made less sensitive to Q3's size.
