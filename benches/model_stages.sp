@@ -74,8 +74,6 @@ xq3c c3 b3 e3 0 npn13G2 Nx=1
 xq3d c3 b3 e3 0 npn13G2 Nx=1
 xq3e c3 b3 e3 0 npn13G2 Nx=1
 
-.csparam Rbase=50
-
 .control
 op
 let ic_1 = -i(vic1)
