@@ -20,6 +20,7 @@ import numpy as np
 from PIL import Image
 
 from rfmeasure import MeasurementError
+from rfmeasure.model_fit import spice_number
 from rfmeasure.noise import noise_figure_db
 from rfmeasure.touchstone import read_two_port
 from rfmeasure.wrdata import read_columns, vectors
@@ -36,14 +37,18 @@ BAND = (57e9, 64e9)
 NF_FREQUENCY = 60e9
 PORT_RESISTANCE = 50.0
 
+# the largest VCE is read from the function bench, under its own tone
+FUNCTION_BENCH = "function"
+VCE_RATING = 1.6  # npn13G2's vce_max in the kit's HBT models
+
 # S21 falls to about -150 dB at 1 GHz, which would flatten the band of interest
 SPARAMS_FLOOR_DB = -40
 
 TOP_PORTS = {
     "vdd": ("supply", "1.2 V supply"),
     "vss": ("supply", "ground"),
-    "rfin": ("analog in", "50 ohm RF input, DC blocked on chip"),
-    "rfout": ("analog out", "50 ohm RF output, DC blocked on chip"),
+    "rfin": ("analog in", "RF input, DC blocked on chip, matched to 50 ohm at this pin with no pad in the match"),
+    "rfout": ("analog out", "RF output, DC blocked on chip, matched to 50 ohm at this pin with no pad in the match"),
     "iref": ("analog in", "50 uA reference current, sourced into the pin"),
     "pd": ("digital in", "power-down, high turns every bias current off"),
     "test_en": ("digital in", "test mode, high steers each stage's bias leg into its sense mirror and enables the comparator"),
@@ -348,6 +353,43 @@ def selftest_margins(folder, corners, bench="selftest"):
     return margins
 
 
+def function_bench(config):
+    bench = next((bench for bench in config["bench"] if bench["name"] == FUNCTION_BENCH), None)
+    if bench is None or "deck" not in bench:
+        raise DatasheetError(f"no [[bench]] {FUNCTION_BENCH} with a deck; the rated input level comes from its tone")
+    return bench
+
+
+def tone_level_dbm(bench):
+    deck = require(ROOT / bench["deck"], "function deck")
+    match = re.search(r"^vtone\s.*\bsin\(\s*\S+\s+(\S+)", deck.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{deck}: no line 'vtone ... sin(offset amplitude ...)'")
+    try:
+        amplitude = spice_number(match.group(1))
+    except MeasurementError as error:
+        raise DatasheetError(f"{deck}: vtone's amplitude {error}") from None
+    if amplitude <= 0:
+        raise DatasheetError(f"{deck}: vtone's amplitude is not positive")
+
+    # available power of a peak EMF from the port's resistance
+    return 10 * np.log10(amplitude ** 2 / (8 * PORT_RESISTANCE) / 1e-3)
+
+
+def largest_vce(folder, corners):
+    found = []
+    for corner in corners:
+        log = require(Path(folder) / "spec" / FUNCTION_BENCH / corner / "run.log", f"{FUNCTION_BENCH} log")
+        values = re.findall(r"^vce_max_v\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
+        if not values:
+            raise DatasheetError(f"{log}: no line 'vce_max_v = ...'")
+        try:
+            found += [(float(value), corner) for value in values]
+        except ValueError:
+            raise DatasheetError(f"{log}: vce_max_v is not a number") from None
+    return max(found)
+
+
 def read_sparams(folder, corners):
     curves = {}
     for corner in corners:
@@ -520,6 +562,18 @@ def write_datasheet(arguments):
     trip_margins = selftest_margins(run, corners, "decisions")
     sparams = read_sparams(run, corners)
     noise = read_noise(run, corners)
+    bench = function_bench(config)
+    tone = tone_level_dbm(bench)
+    vce, vce_corner = largest_vce(run, corners)
+    vce_source = netlist_source("configured", config["library"], bench)
+    if vce < VCE_RATING:
+        rating = (f"VCE stays under that rating for inputs up to {tone:.0f} dBm, the function bench's tone, under which the largest VCE "
+                  f"over the sign-off corners is {vce:.2f} V at {vce_corner} ({vce_source}, in the run named under Performance). "
+                  "Q3 is common-base and its collector swings above vdd, so a larger input takes Q3's VCE towards the rating and past it. "
+                  "No larger input is rated.")
+    else:
+        rating = (f"The function bench's {tone:.0f} dBm tone already takes VCE to {vce:.2f} V at {vce_corner} ({vce_source}, "
+                  "in the run named under Performance), so no input level is rated.")
     layout = require(ROOT / LAYOUT_PICTURE, "layout picture (make layout-plot)")
     ports, network_only, core_nodes, sequencer = port_tables()
     areas = [value for key, value in core_report["figures"].items() if key.endswith(".area_um2")]
@@ -577,9 +631,15 @@ The sequencer lna60_seq (`{SEQUENCER}`) drives test_en, sel and sel_hi and reads
 
 ## Operating conditions
 
-The supply is {typical['vdd']:g} V typical. Over the sign-off corners it ranges from {min(supplies):g} to {max(supplies):g} V and the temperature from {min(temperatures):g} to {max(temperatures):g} C. The kit's resistor, MIM and HBT corners move with the process, as listed below. The bias comes from a 50 uA reference current sourced into iref, and both RF ports are 50 ohm.
+The supply is {typical['vdd']:g} V typical. Over the sign-off corners it ranges from {min(supplies):g} to {max(supplies):g} V and the temperature from {min(temperatures):g} to {max(temperatures):g} C. The kit's resistor, MIM and HBT corners move with the process, as listed below. The bias comes from a 50 uA reference current sourced into iref.
 
 {corner_table(config['corner'])}
+
+Every figure in this datasheet is for vdd held at AC ground at the macro's pins. lna60 contains no supply decoupling of its own, although the collector coils, the output coil and the damping resistors return RF current to vdd, so vdd must be decoupled on chip at the macro.
+
+A bond or probe pad at rfin or rfout adds capacitance that detunes the matches, so it must be matched outside lna60.
+
+The kit rates the HBTs' VCE to {VCE_RATING:g} V. {rating}
 
 ## Performance
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4 to D6 and D8 are closed by the model from stage benches, the cascoded test switches and the decisions bench, and X1 and X4 by the same work. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
+Three readings found the cases below. Rows R1 to R10 come from the design review of the first plan, and the revised plan carries their fixes. Rows S1 to S3 come from a second reading of the revised plan, in which nothing was simulated. We checked each S row against this design with the run named in its row. Rows L1 to L3 come from measurements of the first cut after it landed, and rows T1 to T5 from a reading of the plan's revised sections on the output match, layout, extraction, the model and the logic. Rows D1 to D8 come from the review of the drawn core, which reproduced each case on a copy of the design, and rows V3 to V5 from a reading of the plan's sections on the RF passives, Q3's bias and stability. Rows W1 to W6 and X2, X3 and X5 come from the review of the landed design and its CI on a second machine. W2 to W4, X2 and X3 are closed by the split RF devices and the re-centred network of 97fc301. D4 to D6 and D8 are closed by the model from stage benches, the cascoded test switches and the decisions bench, and X1 and X4 by the same work. Row C1 comes from a reading of the conditions that the published figures assume. Figures marked extracted come from the drawn core after capacitance extraction. All others come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -222,4 +222,8 @@ Three readings found the cases below. Rows R1 to R10 come from the design review
      - major
      - Measured first, as X3 asks: the currents' costs fit the S11 margin and need about 0.6 dB of band margin at ss_hot. The devices are split without more reference current, and Q1 and Q2 carry no DC degeneration. DC power at tt is 8.81 mW.
      - ``doc/sensitivity.md``, README budget table, row power_budget
-
+   * - C1
+     - No document gave the figures' reference plane, supply or input level, so a pad, a bond-wired vdd or a strong input could miss S11, lose gain or pass VCE's rating.
+     - minor
+     - Port tables and operating conditions state them.
+     - datasheet generator

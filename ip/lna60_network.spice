@@ -49,7 +49,7 @@ xcc o rfout cap_cmim w=3.713u l=3.713u     ; 21 fF, under the RF model's 7 um, a
 xlrf rfout vss coil l=55.3p rdc={0.2*metal}     ; second resonator, a small coil because the 50 ohm port loads it directly
 xcrf rfout vss vss cap_rfcmim w=7.74u l=7.74u wfeed=6.54u     ; 91 fF, tunes the second resonator; the feed is 1.2 um narrower than the plate
 
-* pads and the line stub at xs
+* wiring at rfin, rfout and xs
 xwrfin rfin vss cparasitic c=3f
 xwrfout rfout vss cparasitic c=3f
 xwxs xs vss cparasitic c=3f

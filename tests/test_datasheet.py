@@ -55,6 +55,9 @@ def run(tmp_path):
     for corner, gain_db, nf_db in [("tt", 15.5, 3.36), ("ss_hot", 12.7, 4.54)]:
         write_touchstone(spec / "sparams" / corner / "lna60.s2p", gain_db)
         write_noise(spec / "noise" / corner / "noise.dat", nf_db)
+        log = spec / "function" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"pdc_mw = 8.8e+00\nvce_max_v = {1.22 if corner == 'tt' else 1.31:.6e}\ngain_db = {gain_db:.6e}\n")
         for sample, margin in [(1, 25.4), (2, 20.9 if corner == "tt" else 23.5)]:
             log = spec / "selftest" / f"{corner}_sample_{sample}" / "run.log"
             log.parent.mkdir(parents=True)
@@ -135,6 +138,8 @@ def test_margins_plots_and_run(run, tmp_path):
     assert trips["tt"]["Least margin at the trip point (mV)"] == "17.9"
     assert trips["ss_hot"]["In run"] == "ss_hot_sample_2"
     assert "The second curve is ss_hot" in text
+    assert "under that rating for inputs up to -40 dBm, the function bench's tone" in text
+    assert "largest VCE over the sign-off corners is 1.31 V at ss_hot (extracted layout" in text
     assert "made outside CI" in text
     for picture in ("sparams.png", "nf.png"):
         path = tmp_path / "out" / "plots" / picture
@@ -159,6 +164,7 @@ def test_missing_values_fail_clearly(run, tmp_path):
     (lambda run: write_noise_in_place(run, points=1), "a single frequency point"),
     (lambda run: (run / "amp" / "spec" / "selftest" / "tt_sample_2" / "run.log").write_text("verdicts_correct = 7.0\n"), "no line 'margin_mv"),
     (lambda run: (run / "amp" / "spec" / "values.csv").write_text("row,where,value\ns21,tt,15.5\n"), "columns"),
+    (lambda run: (run / "amp" / "spec" / "function" / "ss_hot" / "run.log").write_text("pdc_mw = 8.8\n"), "no line 'vce_max_v"),
     (lambda run: (run / "amp" / "spec" / "table.md").write_text("| Row | Limit | Unit | Status |\n|---|---|---|---|\n| Unknown row | at most 1 |  | met |\n"), "matches no [[spec]]"),
 ])
 def test_damaged_runs_fail_clearly(run, tmp_path, damage, message):

@@ -20,6 +20,10 @@ name = "noise"
 deck = "benches/noise.sp"
 
 [[bench]]
+name = "function"
+deck = "benches/function.sp"
+
+[[bench]]
 name = "selftest"
 deck = "benches/selftest.sp"
 

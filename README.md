@@ -53,7 +53,7 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 
 | Port | Direction | Function |
 |---|---|---|
-| rfin, rfout | analog | 50 ohm RF input and output, DC blocked on chip |
+| rfin, rfout | analog | RF input and output, DC blocked on chip, matched to 50 ohm at these pins with no pad in the match |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 | iref | analog in | 50 uA reference current, sourced into the pin |
 | pd | digital in | power-down, high turns every bias current off and clears the sequencer |
@@ -61,6 +61,8 @@ Every MIM in the RF path is the kit's RF MIM, cap_rfcmim, whose model carries it
 | test_start | digital in | a rising edge starts one self-test, ignored while pd is high |
 | pass[2:0] | digital out | 1 where the stage's bias lies inside the window (bit 0 main, 1 auxiliary, 2 summing) |
 | test_done | digital out | high once pass is valid, until the next start, reset or power-down |
+
+Every figure in this README is for vdd held at AC ground at the macro's pins. lna60 contains no supply decoupling of its own, although Lx, Ly, Lo and the damping resistors return RF current to vdd, so vdd must be decoupled on chip at the macro. A bond or probe pad at rfin or rfout adds capacitance that detunes the matches, so it must be matched outside lna60.
 
 ## Results
 
@@ -144,8 +146,8 @@ Further figures printed by the benches on the extracted core, in the same sign-o
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Q1, Q2, Q3 collector current (mA) | 2.72, 1.79, 1.89 | 2.52, 1.66, 1.80 | 2.54, 1.68, 1.75 | 2.94, 1.92, 2.03 | function |
-| Largest VCE (V) | 1.22 | 1.09 | 1.09 | 1.35 | function |
-| Largest VCE in the transistors' two-tone runs (V) | 1.26 | | | | model |
+| Largest VCE under the -40 dBm tone (V) | 1.22 | 1.09 | 1.09 | 1.35 | function |
+| Largest VCE in the transistors' two-tone runs, -45 and -40 dBm a tone (V) | 1.26 | | | | model |
 | Transistors' IIP3 from two tones (dBm) | -5.89 | | | | model |
 | Q1's share of the model's output noise | 0.216 | 0.218 | 0.275 | 0.159 | model |
 | Input node capacitance, match removed (fF) | 118.5 | 126.7 | 128.9 | 107.3 | loop |

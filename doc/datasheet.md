@@ -16,8 +16,8 @@ The analog macro lna60 (`ip/lna60.spice`) is the core with its lines, coils and 
 |---|---|---|
 | vdd | supply | 1.2 V supply |
 | vss | supply | ground |
-| rfin | analog in | 50 ohm RF input, DC blocked on chip |
-| rfout | analog out | 50 ohm RF output, DC blocked on chip |
+| rfin | analog in | RF input, DC blocked on chip, matched to 50 ohm at this pin with no pad in the match |
+| rfout | analog out | RF output, DC blocked on chip, matched to 50 ohm at this pin with no pad in the match |
 | iref | analog in | 50 uA reference current, sourced into the pin |
 | pd | digital in | power-down, high turns every bias current off |
 | test_en | digital in | test mode, high steers each stage's bias leg into its sense mirror and enables the comparator |
@@ -56,7 +56,7 @@ The sequencer lna60_seq (`rtl/lna60_seq.sv`) drives test_en, sel and sel_hi and 
 
 ## Operating conditions
 
-The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.32 V and the temperature from -20 to 85 C. The kit's resistor, MIM and HBT corners move with the process, as listed below. The bias comes from a 50 uA reference current sourced into iref, and both RF ports are 50 ohm.
+The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.32 V and the temperature from -20 to 85 C. The kit's resistor, MIM and HBT corners move with the process, as listed below. The bias comes from a 50 uA reference current sourced into iref.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors | MIM capacitors | HBTs |
 |---|---|---|---|---|---|---|
@@ -64,6 +64,12 @@ The supply is 1.2 V typical. Over the sign-off corners it ranges from 1.08 to 1.
 | ss_cold | ss | 1.08 | -20 | wcs | wcs | wcs |
 | ss_hot | ss | 1.08 | 85 | wcs | wcs | wcs |
 | ff_cold | ff | 1.32 | -20 | bcs | bcs | bcs |
+
+Every figure in this datasheet is for vdd held at AC ground at the macro's pins. lna60 contains no supply decoupling of its own, although the collector coils, the output coil and the damping resistors return RF current to vdd, so vdd must be decoupled on chip at the macro.
+
+A bond or probe pad at rfin or rfout adds capacitance that detunes the matches, so it must be matched outside lna60.
+
+The kit rates the HBTs' VCE to 1.6 V. VCE stays under that rating for inputs up to -40 dBm, the function bench's tone, under which the largest VCE over the sign-off corners is 1.35 V at ff_cold (extracted layout, in the run named under Performance). Q3 is common-base and its collector swings above vdd, so a larger input takes Q3's VCE towards the rating and past it. No larger input is rated.
 
 ## Performance
 
