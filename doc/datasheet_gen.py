@@ -387,6 +387,8 @@ def largest_vce(folder, corners):
             found += [(float(value), corner) for value in values]
         except ValueError:
             raise DatasheetError(f"{log}: vce_max_v is not a number") from None
+        if not all(np.isfinite(value) for value, _ in found):
+            raise DatasheetError(f"{log}: vce_max_v is not finite")
     return max(found)
 
 

@@ -165,6 +165,7 @@ def test_missing_values_fail_clearly(run, tmp_path):
     (lambda run: (run / "amp" / "spec" / "selftest" / "tt_sample_2" / "run.log").write_text("verdicts_correct = 7.0\n"), "no line 'margin_mv"),
     (lambda run: (run / "amp" / "spec" / "values.csv").write_text("row,where,value\ns21,tt,15.5\n"), "columns"),
     (lambda run: (run / "amp" / "spec" / "function" / "ss_hot" / "run.log").write_text("pdc_mw = 8.8\n"), "no line 'vce_max_v"),
+    (lambda run: (run / "amp" / "spec" / "function" / "tt" / "run.log").write_text("vce_max_v = nan\n"), "vce_max_v is not finite"),
     (lambda run: (run / "amp" / "spec" / "table.md").write_text("| Row | Limit | Unit | Status |\n|---|---|---|---|\n| Unknown row | at most 1 |  | met |\n"), "matches no [[spec]]"),
 ])
 def test_damaged_runs_fail_clearly(run, tmp_path, damage, message):
@@ -172,6 +173,16 @@ def test_damaged_runs_fail_clearly(run, tmp_path, damage, message):
     result = generate(run, tmp_path / "out")
     assert result.returncode == 1
     assert message in result.stderr
+
+
+def test_vce_over_the_rating_rates_no_input(run, tmp_path):
+    (run / "amp" / "spec" / "function" / "ss_hot" / "run.log").write_text("vce_max_v = 1.64\n")
+    result = generate(run, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out" / "datasheet.md").read_text()
+    assert "-40 dBm tone already takes VCE to 1.64 V at ss_hot" in text
+    assert "so no input level is rated" in text
+    assert "stays under that rating" not in text
 
 
 def write_noise_in_place(run, points):

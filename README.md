@@ -168,7 +168,7 @@ The currents do not set S22 at all. Q3's size does: a 10% smaller Q3 moved S22 b
 
 The crossings that the four corners leave out, mismatch at the two passive crossings, Q3's current against the coils' metal and K with the old coil model are recorded in `doc/crossings.md`. With this design S22 misses at ff_cold_wcs, at nominal and in every sample, and the band's least S21 at ss_hot_bcs misses in 3 of 30 samples. S11 and S21 at 60 GHz hold in every sample at every crossing.
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch (one of 120 samples), S22 and the band's least S21 at the crossings outside CI, and the receiver's second gain stage and mixer-facing output, which are not built yet. Leg 3's normal-mode current, once 3.6% under its test-mode copy at 1.08 V and -20 C, now holds the 2% of core_bias_copy (see the note on leg 3's headroom), and the model gives its IIP3 at every corner.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. Today it holds S22 over mismatch (one of 120 samples), S22 and the band's least S21 at the crossings outside CI, the on-chip vdd decoupling and the benches' bond-wire supply model, and the receiver's second gain stage and mixer-facing output, which are not built yet. Leg 3's normal-mode current, once 3.6% under its test-mode copy at 1.08 V and -20 C, now holds the 2% of core_bias_copy (see the note on leg 3's headroom), and the model gives its IIP3 at every corner.
 
 ### Bias and self-test
 
